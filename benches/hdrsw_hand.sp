@@ -1,7 +1,7 @@
 hdrsw_hand: one unit header device of each template in the linear region, for the hand check of ron_ohm
 * Not a signoff bench (it instantiates no cell): the kit model's current of a W = 1 um device at
 * tt, 27 C, gate at -vdd, |Vds| = 50 mV, source and body together as in altr_hdrsw_4. The hand
-* check in docs/hdrsw-sizing.md scales it by the switch's W/L. Run from the project's root:
+* check in 'altr_hdrsw_4: switch and bleeder sizing' scales it by the switch's W/L. Run from the project's root:
 *   ngspice -b benches/hdrsw_hand.sp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

@@ -1,7 +1,7 @@
 """altr_hdrsw_4: header switch from KAPWR to the gated rail VPWR (VVDD), off while SLEEP is 1, and
 a bleeder from VPWR to VGND, on while SLEEP is 1, so that VVDD collapses within a stated time at
 every corner (architecture, section 2). The sizes come from the hdrsw bench on the schematic
-(docs/hdrsw-sizing.md)."""
+(altr_hdrsw_4: switch and bleeder sizing)."""
 from altrow.source import Cell, Device, Port
 
 CELL = Cell(

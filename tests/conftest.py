@@ -15,7 +15,7 @@ from altrow.source import check_cell, load_cell
 from altrow.template import load_template
 
 ROOT = Path(__file__).resolve().parents[1]
-FIX = ROOT / "tests" / "fixtures"
+CASES = ROOT / "tests" / "cases"
 TEMPLATES = ("src", "hv")
 
 

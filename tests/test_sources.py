@@ -9,7 +9,7 @@ from altrow.cli import build
 from altrow.retarget import fold, retarget, wl_ratio_error
 from altrow.source import load_cell, check_cell
 from altrow.template import load_template
-from conftest import FIX, ROOT
+from conftest import CASES, ROOT
 
 BAD = {
     "altr_fx_bad_type": "altr_fx_bad_type: device N1: unknown type 'nfet_03v3_nvt'",
@@ -25,7 +25,7 @@ BAD = {
 
 
 def test_bad_sources_fail_alone(project, capsys):
-    for p in (FIX / "cells").glob("altr_fx_*.py"):
+    for p in (CASES / "cells").glob("altr_fx_*.py"):
         shutil.copy(p, project / "cells")
     rc = build(project, ["src"], None, jobs=2, mag=False)
     err = capsys.readouterr().err.splitlines()

@@ -160,11 +160,11 @@ def test_rule_table_missing_top_key_is_named(tmp_path, key):
 
 
 def _build_with_template_edit(project, capsys, name, old, new):
-    """Build one good fixture cell in both templates after replacing old by new in one template."""
+    """Build one good test cell in both templates after replacing old by new in one template."""
     import shutil
     from altrow.cli import build
-    from conftest import FIX
-    shutil.copy(FIX / "cells" / "altr_fx_inv.py", project / "cells")
+    from conftest import CASES
+    shutil.copy(CASES / "cells" / "altr_fx_inv.py", project / "cells")
     p = project / "templates" / f"{name}.toml"
     p.write_text(p.read_text().replace(old, new))
     rc = build(project, ["src", "hv"], None, jobs=1, mag=False)

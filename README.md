@@ -10,7 +10,9 @@ builds it for two row templates: `src` (1.8 V, site `unithd`, abuts sky130_fd_sc
     make          # builds the library: both templates, all views but Liberty (build/<template>/)
     make check    # runs the tests and sign-off of every set=ci configuration
 
-`make lef` renews the committed LEF views (`lef/<template>/`) from the last build.
+`make lef` renews the committed LEF views (`lef/<template>/`) from the last build. The views
+built today are GDS, CDL, .mag and LEF. Verilog, Liberty and the datasheets are not written yet
+and stand as open items in `signoff/pending`.
 
 ## What it needs
 
@@ -31,5 +33,5 @@ builds it for two row templates: `src` (1.8 V, site `unithd`, abuts sky130_fd_sc
     benches/      ngspice decks that signoff runs
     signoff/      configurations, the locked limits, pending
     lef/          committed LEF views per template (generated; `make lef`)
-    tests/        pytest with committed fixtures
-    docs/         the review table and short reports
+    tests/        pytest; cases/ holds inputs written here, fixtures/ files taken from elsewhere (none yet)
+    doc/          the review table (design_review.rst) and short reports

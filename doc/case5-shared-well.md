@@ -5,7 +5,7 @@ sky130_fd_sc_hd__tapvpwrvgnd_1 sits in the flipped row 2, the two rows share the
 then extracts KAPWR and VPWR (the gated VVDD) as one node, joined through their common n-well.
 With the same two cells apart, and with altr_tap_1 alone, the two nets stay separate.
 
-**Run:** `bash docs/case5/run.sh`, with Magic 8.3.629, on the src altr_tap_1 as now drawn. It
+**Run:** `bash doc/case5/run.sh`, with Magic 8.3.629, on the src altr_tap_1 as now drawn. It
 works in build/case5:
 - `place.py` (gdstk) places the cells.
 - `extract.tcl` reads the GDS and, for each top cell, runs `port makeall`, `extract all` and

@@ -7,7 +7,7 @@ The cell grows to 8.74 um wide in src (was 5.06) and 16.80 um in hv (was 9.12: 3
 **The drop target is not met in either template, and no PSW that builds meets it.** Fingers are capped at 16
 (`[limits] max_fingers`) and hv's P band holds 1.735 um, so hv takes at most 27.76 um at L 0.5: source W/L <= 55.5,
 W <= 8.33, so 7.84 is the largest multiple of 0.98 (8.82 is refused: "hv: altr_hdrsw_4: device PSW: 17 fingers, more
-than the template's 16"). I chose it as the closest to the target. At I_col = 0.5 mA the worst drop is 110.8% in src
+than the template's 16"). It is the closest to the target. At I_col = 0.5 mA the worst drop is 110.8% in src
 (ss, -40 C: the hvt header saturates below 0.5 mA and the ideal load pulls VVDD to -0.17 V) and 6.94% in hv (ss, 125 C).
 The current one switch carries at 5% drop, at the worst point: **src 0.10 mA** (ss, -40 C), **hv about 0.36 mA** (ss, 125 C).
 Scaling W by 0.5 mA over those (same current per um; a hand estimate, no run): src needs about 39 um (40 fingers), hv about
