@@ -1,0 +1,313 @@
+Design review
+=============
+
+The plan's design review (*altrow: design review of the architecture*) has two parts. A first
+round found R1 to R14. A second round, the building of the first four cells and a further reading
+of the changed plan found S1 to S12. The tables below give each finding as a failing case, how
+severe it is, what was changed in the plan, and what covers it in the project today.
+
+Severity is one of three levels:
+
+* **high**: a cell or block built to the old plan would lose its retained bit, join two supplies,
+  break a design rule, or pass a bench that should fail.
+* **medium**: a flow or sign-off step would fail or report the wrong thing, and the failure would
+  show before a release.
+* **low**: time or resources only.
+
+"Covered by" names a pytest test (run by ``make check``), a sign-off run, a report in ``doc/``, or
+the row of ``signoff/pending`` that holds the finding open until its part is built. The sign-off
+runs are ``signoff run signoff/altr_src.toml -D set=ci`` and ``signoff run signoff/altr_hv.toml
+-D set=ci``, both run by ``make check``. A row of the form ``altr_*:CHECK`` stands for the two rows
+of that check, one per template.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With CLK held low through sleep, the WPMS master's nMOS write ports stay open, because
+       their phase CLKB is on KAPWR and stays high. The master keeper then drives the collapsed
+       output of I1 and, through the PMOS of I1, holds VVDD near KAPWR minus Vtn. The VVDD hold
+       row fails in both templates.
+     - high
+     - Both retention flops take SLEEP. Their clock generator is on KAPWR and forces both port
+       phases off while SLEEP is 1. During the hold no KAPWR node may have a conducting path to a
+       gated node. The benches hold D at 0 and at 1.
+     - Nothing yet, since the retention flops are not drawn. Held by ``altr_*:drc:altr_srdfxtp_*``
+       and the other drawn checks of that cell, ``altr_*:spec`` (retention_wpms_collapse,
+       retention_wpms_sleep), ``altrow:brief:retention-test`` and
+       ``altrow:brief:fault-master_port_open``.
+   * - R2
+     - OpenROAD's pdngen puts a switch under each strap and deletes any switch cell that spans
+       fewer than two rows (warning PDN-223). altr_hdrsw_4 is one row high, so nothing would drive
+       VVDD.
+     - medium
+     - The block script places the switches as fixed instances in columns under the KAPWR straps
+       and draws their via stacks itself. pdngen draws only the grid.
+     - Nothing yet. Held by ``altrow:brief:block-central`` and ``altr_*:routed``.
+   * - R3
+     - signoff's kind ``analog`` needs a typical corner and two process extremes, and CI runs tt
+       and ss only, so the bank could not be judged in CI.
+     - medium
+     - The bank is judged as one non-row cell in a configuration of kind ``cells``,
+       ``retbank_hv``, with its structural Verilog and its bench.
+     - The locked limits of ``retbank_hv`` are of kind ``cells``. The bank and its configuration
+       do not exist yet. Held by the ``retbank_hv:*`` rows and ``altrow:brief:block-bank-hv``.
+   * - R4
+     - VVDD does not collapse by leakage in sleep. Every discharge path runs through a gated PMOS
+       whose body sits at KAPWR, reverse-biased junctions feed VVDD, and ngspice's default gmin of
+       1e-12 holds VVDD at 75% after 3,000 s (ss, -40 C).
+     - high
+     - altr_hdrsw_4 holds a bleeder from VVDD to VGND, gated by SLEEP. Every configuration sets
+       gmin to 1e-15 or less. Benches stop their PWL sources in the hold, run the hold as its own
+       phase and wait for a bound on dV/dt. ``collapse_us`` is printed.
+     - The bleeder NBL (nfet_01v8, 0.42/0.5) is drawn in altr_hdrsw_4 in both templates and is
+       matched by the lvs item of altr_hdrsw_4 in both sign-off runs, and by
+       ``test_header_and_bleeder_connect_as_drawn``. Both configurations set
+       ``[spice] options = "gmin=1e-15"``. On the schematic, the hdrsw bench gives a bleed time of
+       at most 0.090 us (*altr_hdrsw_4: switch and bleeder sizing*). The collapse after extraction
+       is held by ``altrow:brief:retention-test`` and ``altrow:brief:fault-bleeder_inverted``.
+   * - R5
+     - A row ``hdrsw.drop_pct <= 5`` at the rated current that the same bench prints can never
+       fail, so it bound nothing.
+     - medium
+     - The drop is bound where the switches are used: ``retbank.vvdd_drop_pct <= 5`` with every
+       bit toggling at a 20 ns period. The hdrsw bench only records its figures.
+     - The hdrsw bench has no spec row. Held by ``retbank_hv:spec`` (bank_active_drop).
+   * - R6
+     - The bank uses every row cell, but only the central cells, tap and filler exist when the
+       first block is routed. Linking fails, and signoff's routed check fails on every cell not
+       drawn.
+     - medium
+     - The first block, ``altr_central``, uses drawn cells only. Its Verilog is written from the
+       list of drawn cells. The bank follows once all twelve cells exist.
+     - altr_tap_1, altr_fill_1, altr_aobuf_2 and altr_hdrsw_4 are drawn in both templates. Held
+       by ``altrow:brief:block-central`` and ``altr_*:routed``.
+   * - R7
+     - Pending rows are keyed by configuration name. A separate ff and sf configuration would
+       have its own name, so no CI row would cover it and the locked list could not take its rows.
+       Liberty parts left out would add rows that are not on the locked list.
+     - medium
+     - Each configuration has the variants ``set=ci`` and ``set=corners`` under one name. Liberty
+       that a tool warns on is rewritten, not left out.
+     - ``signoff/altr_src.toml`` and ``signoff/altr_hv.toml`` are named ``NAME-$set`` and include
+       ``NAME.$set.limits.toml``. The lock item passes in both sign-off runs. The Liberty part is
+       held by ``altrow:brief:part5-characteriser``.
+   * - R8
+     - The always-on buffer drives every clock pin and switch gate. If always-on devices were of
+       the keeper type, the hv map would lengthen them and give it a slow falling edge.
+     - medium
+     - Threshold follows the supply and strength follows the role. Only role ``keeper`` is
+       lengthened in hv, and always-on logic is role ``data`` on KAPWR.
+     - ``test_hv_retarget_maps_length_and_keeps_wl`` (altr_aobuf_2 keeps L 0.5 and its W/L in hv)
+       and ``test_wl_invariant_holds_on_every_built_cell``.
+   * - R9
+     - In src an lvt N finger near an hvt P device, or under the kit's full-width hvtp strip,
+       needs the lvtn.9 and lvtn.3a clearances across the gap between the P and N rows (the kit's
+       Magic deck checks 0.74 and 0.36 from gate to gate). A compactor that only constrains shapes
+       overlapping in y never sees these, and no move in x mends a gap in y.
+     - high
+     - The template fixes vertical bands (diffusion, lvtn, hvtp, the greatest lvt N finger), so
+       that rules between the rows hold by construction. The compactor also constrains pairs whose
+       vertical gap is below the rule and puts the worst neighbour's edge strips beyond both
+       boundaries.
+     - ``test_bands_keep_rules_between_rows`` and ``test_tap_bands_keep_rules`` hold the bands of
+       each template to the rule table. The drc items of the four drawn cells, and the abutment
+       item of their rows, pass in both sign-off runs. The src lvt band fails its own test, which is kept as the listed miss
+       ``altrow:miss:test_src_holds_a_least_lvt_n_finger_under_hvtp`` (see S6). The compactor is
+       held by ``altrow:brief:part4-compactor``.
+   * - R10
+     - An src N device of W 0.74 in the 0.65 um band folds into 2 x 0.37, below the least W of
+       every model bin (0.42). ngspice finds no model and the cell cannot be characterised.
+     - medium
+     - A device never folds below its least modelled width. A source that would is refused with
+       one line naming the cell, the device and the rule.
+     - ``test_least_width_finger_passes_and_narrower_fails``,
+       ``test_fold_takes_fewest_fingers_that_fit`` and ``test_bad_sources_fail_alone``, which
+       builds the review's own case (``tests/cases/cells/altr_fx_bad_fold.py``).
+   * - R11
+     - Both libraries use the same cell names, and ``signoff extract`` writes to one folder by
+       default, so parallel src and hv work would read whichever extraction ran last.
+     - medium
+     - Every view, the extraction included, is written to a folder per template.
+     - ``make`` writes every view under ``build/<template>/``, and each configuration names its
+       own template's folders. No test checks this. The extraction folder is held by
+       ``altrow:brief:part5-characteriser`` (``signoff extract --to build/<template>/extracted``).
+   * - R12
+     - About 2,200 transient runs per template and corner at 0.65 to 1.0 s each take 24 to
+       45 min in one ngspice session, and one cell's model error stops or corrupts the session
+       for every other cell.
+     - low
+     - Each worker holds one session per corner and takes cells and arc groups from a queue.
+       Bisection starts from the neighbouring point's answer. A failing cell is caught and
+       removed. CI does not characterise, since signoff's arcs check re-simulates the committed
+       Liberty.
+     - Nothing yet. Held by ``altrow:brief:part5-characteriser``.
+   * - R13
+     - Switch width, the hv keeper length and the TGMS feedback margin were first judged on
+       extracted layouts, after the whole generator existed.
+     - low
+     - The central cells' schematics are simulated first with ``signoff sim CONFIG BENCH
+       --schematic``.
+     - altr_hdrsw_4 was sized with the hdrsw bench on its schematic, in both templates at tt and
+       ss and at -40, 27 and 125 C (*altr_hdrsw_4: switch and bleeder sizing*). It was first drawn
+       with provisional sizes and redrawn after that run. The flops' keepers and ports are held by
+       ``altrow:brief:retention-test`` and ``altrow:brief:write-margin``.
+   * - R14
+     - The spec rows at three temperatures, the stretch benches, two blocks and the arcs check add
+       up to about 130 min on 2 cores.
+     - low
+     - The stretch benches run in ``set=corners`` only, CI does not characterise, and the budgets
+       name 2 cores as well as 8. Each stage prints its time.
+     - ``.ci/run`` prints the time of each stage, and no stretch bench is in ``set=ci``. The
+       corners are held by ``altrow:brief:corners-ff-sf``.
+
+One reviewer read the ``altrow:brief:*`` and ``altrow:miss:*`` rows as waivers and asked for them
+to be dropped. This was not taken. Every part not built yet must stand in the printed list, and a
+failing test case stays in as a listed miss. signoff reads neither kind of row, so the tests hold
+the misses true: ``tests/conftest.py`` runs each listed test as an expected failure that must fail,
+and a whole-suite run fails when a miss row names no test.
+
+Second round and the first build
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - If SLEEP also turns off the TGMS slave's feedback, the bit floats on a few fF. The bleeder
+       settles VVDD within 1 us, so a short hold scores Q near 100% while a sleep of one second
+       loses the bit.
+     - high
+     - SLEEP forces only the port phases, and the slave's feedback stays enabled. The locked
+       retention rows run at ``hold_s = 1``, and the hold also waits for the storage nodes to
+       settle.
+     - Nothing yet. Held by ``altr_*:spec`` (retention_tgms_q), ``altrow:brief:retention-test``
+       and ``altrow:brief:fault-tgms_feedback_removed``.
+   * - S2
+     - A bench that writes 1 and keeps D at 1 hides a slave that drifts towards D. A bench that
+       reads Q after a new CLK edge captures D afresh and scores 100% with nothing retained.
+     - high
+     - The benches run all four pairs of stored bit and held D, with D changed after the clock is
+       gated, and read Q before the first CLK edge. The bank inverts its inputs before the sleep.
+     - The locked rows state it. Held by ``altrow:brief:retention-test`` and
+       ``altrow:brief:block-bank-hv``.
+   * - S3
+     - A clock gate on the switched rail powers up in an unknown state as SLEEP falls, and can
+       clock the flops from a master written by unpowered inverters.
+     - high
+     - The clock gate and its enable are on KAPWR and hold CLK low until VVDD is back. The
+       datasheets state this contract.
+     - Nothing yet. Held by ``altrow:brief:retention-test`` (CLK is driven through a gate on
+       KAPWR) and ``altrow:brief:view-datasheet``.
+   * - S4
+     - A WPMS master port left open in sleep draws about 10 uA from KAPWR through the keeper and
+       the bleeder, while VVDD rises by only 1.2%, so the Q and collapse rows pass.
+     - high
+     - The locked rows ``retention_wpms_sleep`` and ``retention_tgms_sleep`` bound the flop's own
+       KAPWR current at the end of the hold (500 nA), and ``bank_sleep`` bounds the bank's
+       (5000 nA). The fault ``master_port_open`` must fail ``retention_wpms_sleep``.
+     - The rows are in the locked limits, which the lock item of both sign-off runs compares. Held
+       by ``altr_*:spec``, ``altrow:brief:retention-test`` and
+       ``altrow:brief:fault-master_port_open``.
+   * - S5
+     - Rows that share a rail share an n-well. A kit tap in the flipped row joins KAPWR, through
+       altr_tap_1, to VVDD.
+     - high
+     - No row whose n-well joins a KAPWR well holds a kit tap, and a well break comes before any
+       region of kit taps.
+     - Shown by a Magic extraction (*Second review, case 5: a shared n-well joins KAPWR to VVDD*,
+       run with ``bash doc/case5/run.sh``). ``test_tap_ntap_is_on_kapwr_and_ptap_on_vgnd`` holds
+       altr_tap_1's n-tap on KAPWR. The rule in the block flow is held by
+       ``altrow:brief:block-central`` and ``altrow:brief:block-src``.
+   * - S6
+     - Under the kit's full-width hvtp strip, lvtn.9 leaves 0.32 um for an lvt N finger in src,
+       under the least width 0.42.
+     - medium
+     - hvtp only over hvt P devices and lvtn only over lvt N devices. Each implant region that
+       reaches a horizontal cell edge is a full-width strip or keeps half its spacing from the
+       edge.
+     - Kept as the listed miss ``altrow:miss:test_src_holds_a_least_lvt_n_finger_under_hvtp``
+       until the implants are drawn per device. Held by ``altrow:brief:part4-compactor``.
+   * - S7
+     - The bleeder was typed by the gated-path rule and became lvt. It leaks more and is no gated
+       logic.
+     - low
+     - A switch, the header and the bleeder alike, is pfet_01v8_hvt or nfet_01v8.
+     - ``test_switch_and_keeper_types`` refuses an lvt bleeder and a standard-threshold header.
+       The bleeder NBL is nfet_01v8 in ``cells/altr_hdrsw_4.py``.
+   * - S8
+     - The lock had no row for the WPMS write margin, and the plan's faults were not the
+       specification's own four.
+     - medium
+     - The locked row ``wpms_write_margin`` (least margin at least 20% of vdd) was added, and the
+       fault list starts with the specification's four.
+     - The row is in the locked limits. The bench is held by ``altrow:brief:write-margin`` and
+       ``altr_*:spec``. The four faults are held by ``altrow:brief:fault-router_swaps_nets``,
+       ``-keeper_length_dropped``, ``-tgms_feedback_removed`` and ``-kapwr_on_rail``.
+   * - S9
+     - On the schematic, a header of 16 fingers holds a 5% drop at 0.10 mA in src (hvt at ss,
+       -40 C) and 0.36 mA in hv (ss, 125 C), not at the 0.5 mA first assumed per column.
+     - medium
+     - The switch column pitch follows from these ratings, and the bank's ``bank_active_drop``
+       row binds the result.
+     - The ratings come from the hdrsw bench (*altr_hdrsw_4: switch and bleeder sizing*). The
+       pitch is held by ``altrow:brief:study-switch`` and ``altrow:brief:block-central``, the
+       drop by ``retbank_hv:spec``.
+   * - S10
+     - A ``kapwr_on_rail`` patch that moves KAPWR in the template stops ``make``, and signoff
+       counts a failed build as no catch.
+     - medium
+     - The patch joins a cell's KAPWR shapes to the VPWR rail in the layout step only, with the
+       schematic unchanged, and must fail the cells' lvs.
+     - Held by ``altrow:brief:fault-kapwr_on_rail``.
+   * - S11
+     - Rows alternate, so with followpins alone each VVDD rail of a block of three or more rows
+       is its own piece, and routed LVS fails against the database's one VVDD net.
+     - high
+     - VVDD and VGND straps on met4 or met5 tie every followpin, and a test checks that each
+       supply is one piece in a block of three or more rows.
+     - Nothing yet. Held by ``altrow:brief:block-central`` and ``altr_*:routed``.
+   * - S12
+     - The flop benches wire VPB straight to KAPWR, so a ``well_on_vvdd`` fault aimed at them
+       simulates no tap and cannot be caught.
+     - medium
+     - The fault must fail the routed block's lvs and the bank's ``bank_sleep`` row.
+     - Held by ``altrow:brief:fault-well_on_vvdd``.
+
+What the first build showed about the plan
+------------------------------------------
+
+Building altr_tap_1, altr_fill_1, altr_aobuf_2 and altr_hdrsw_4 in both templates showed four
+things that the plan did not say.
+
+**lvt N devices do not fit under the src hvtp strip.** The kit's hvtp strip runs the full cell
+width from y = 1.25. An lvt N finger needs 0.18 of lvtn round its gate (lvtn.4b) and 0.38 from
+lvtn to hvtp (lvtn.9). A flipped row's lvtn may sit at any x across VGND, so lvtn must also stay
+half of lvtn.2 (0.19) from the VGND edge. That leaves 0.32 um, under the least modelled width of
+0.42, so the plan's gated-path N type cannot be drawn in src under a full hvtp strip. It needs
+holes in hvtp over the pfet_01v8 columns, which S6 now asks for.
+
+**Implants that touch a horizontal cell edge.** For the same reason (a flipped row at any x
+offset), no implant may reach the top or bottom edge over part of the width. The hv N band starts
+at 0.535 so that hvntm keeps 0.35 (half of hvntm.2) from the VGND edge.
+
+**The bleeder is a switch.** It conducts only in sleep and leaks the rest of the time, so it takes
+the lowest-leakage N type, nfet_01v8, as the kit's own bleeder cell does (S7).
+
+**hv n+ diffusion to n-well.** Inside hvi the spacing is 0.43 (hvdifftap.18), which the kit's Magic
+deck does not check (it checks difftap.9, 0.34). The hv bands keep 0.43.
