@@ -8,11 +8,13 @@ severe it is, what was changed in the plan, and what covers it in the project to
 
 Severity is one of three levels:
 
-* **high**: a cell or block built to the old plan would lose its retained bit, join two supplies,
-  break a design rule, or pass a bench that should fail.
-* **medium**: a flow or sign-off step would fail or report the wrong thing, and the failure would
-  show before a release.
-* **low**: time or resources only.
+* **high**: the design itself is wrong. A cell or block built to the old plan would lose its
+  retained bit, join two supplies, break a design rule or miss a locked row, or a bench or row
+  would pass a design that should fail.
+* **medium**: the design is sound, but a flow or sign-off step would fail or report the wrong
+  thing and the failure would show before a release, or a cell would be weaker than it should be
+  without missing a locked row.
+* **low**: time, resources, or a small cost in leakage.
 
 "Covered by" names a pytest test (run by ``make check``), a sign-off run, a report in ``doc/``, or
 the row of ``signoff/pending`` that holds the finding open until its part is built. The sign-off
@@ -78,7 +80,7 @@ First round
    * - R5
      - A row ``hdrsw.drop_pct <= 5`` at the rated current that the same bench prints can never
        fail, so it bound nothing.
-     - medium
+     - high
      - The drop is bound where the switches are used: ``retbank.vvdd_drop_pct <= 5`` with every
        bit toggling at a 20 ns period. The hdrsw bench only records its figures.
      - The hdrsw bench has no spec row. Held by ``retbank_hv:spec`` (bank_active_drop).
@@ -253,7 +255,7 @@ Second round and the first build
    * - S8
      - The lock had no row for the WPMS write margin, and the plan's faults were not the
        specification's own four.
-     - medium
+     - high
      - The locked row ``wpms_write_margin`` (least margin at least 20% of vdd) was added, and the
        fault list starts with the specification's four.
      - The row is in the locked limits. The bench is held by ``altrow:brief:write-margin`` and
@@ -262,7 +264,7 @@ Second round and the first build
    * - S9
      - On the schematic, a header of 16 fingers holds a 5% drop at 0.10 mA in src (hvt at ss,
        -40 C) and 0.36 mA in hv (ss, 125 C), not at the 0.5 mA first assumed per column.
-     - medium
+     - high
      - The switch column pitch follows from these ratings, and the bank's ``bank_active_drop``
        row binds the result.
      - The ratings come from the hdrsw bench (*altr_hdrsw_4: switch and bleeder sizing*). The
