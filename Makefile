@@ -3,6 +3,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src
 JOBS ?= $(shell nproc)
+TEMPLATES ?= src hv       # `make build TEMPLATES=hv` builds one template's views
 CONFIGS = signoff/altr_src.toml signoff/altr_hv.toml
 
 .PHONY: all build lef test signoff check clean
@@ -10,7 +11,7 @@ CONFIGS = signoff/altr_src.toml signoff/altr_hv.toml
 all: build
 
 build:
-	$(PYTHON) -m altrow.cli build --jobs $(JOBS)
+	$(PYTHON) -m altrow.cli build --jobs $(JOBS) --templates $(TEMPLATES)
 
 # Renew the committed LEF views from the last build (signoff's rebuilt check compares them).
 lef: build

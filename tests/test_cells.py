@@ -6,6 +6,7 @@ import pytest
 from altrow.access import access_points
 from altrow.views.cdl import cdl_text
 from altrow.views.lef import lef_text
+from conftest import ROOT, TEMPLATES
 
 LAYERS_UP = [("tap", "licon"), ("diff", "licon"), ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"),
              ("met1", "via"), ("via", "met2")]
@@ -41,12 +42,14 @@ def test_width_is_whole_sites(built):
         assert L.height == t.height
 
 
-def test_every_signal_pin_has_two_access_points(built, rules):
-    for (tn, name), (c, s, L, t) in built.items():
-        for p in c.ports:
-            if p.use == "signal":
-                pts = access_points(L, t, rules, p.name)
-                assert len(pts) >= t["pins.access_points"], (tn, name, p.name, pts)
+@pytest.mark.parametrize("tn, name", [(tn, p.stem) for tn in TEMPLATES
+                                      for p in sorted((ROOT / "cells").glob("altr_*.py"))])
+def test_every_signal_pin_has_two_access_points(built, rules, tn, name):
+    c, s, L, t = built[(tn, name)]
+    for p in c.ports:
+        if p.use == "signal":
+            pts = access_points(L, t, rules, p.name)
+            assert len(pts) >= t["pins.access_points"], (tn, name, p.name, pts)
 
 
 def test_kapwr_on_met2_and_on_no_rail(built):

@@ -6,7 +6,8 @@ import pytest
 
 from altrow import AltrowError
 from altrow.access import access_points
-from altrow.layout import Layout, build_layout, track_ys, vt_clearance
+from altrow.layout import Layout, build_layout, close_columns, track_ys, vt_clearance
+from altrow.primitives import via_stack
 from altrow.place import Tok, align, row_tokens
 from altrow.retarget import Sized, retarget
 from altrow.source import Cell, Device, Port, check_cell
@@ -145,6 +146,16 @@ def test_access_points_just_past_met1_spacing(rules):
     assert len(access_points(at, t, rules, "A")) == 2
     near = _pin_layout(li, (0.0, top + rules("m1.2") - 0.005, 2.76, top + rules("m1.2") + 0.135))
     assert access_points(near, t, rules, "A") == [(x, 0.85)]
+
+
+def test_close_columns_just_past_met1_spacing(rules):
+    """Neighbouring columns are close when two met1 via pads side by side would break m1.2."""
+    pad = via_stack(rules, 0.0, 0.0, "met1").rects["met1"][0]
+    reach = pad[2] - pad[0] + rules("m1.2")
+    assert close_columns([0.0, reach, 2 * reach], rules) == set()
+    assert close_columns([0.0, reach - 0.005, 2 * reach], rules) == {0}
+    assert close_columns([0.0, reach, 2 * reach - 0.005], rules) == {1}
+    assert close_columns([0.0], rules) == set()
 
 
 def test_access_points_of_a_pin_without_li1_fail(rules):

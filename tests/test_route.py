@@ -206,7 +206,27 @@ def test_check_finds_a_broken_net():
     assert "net A: the top terminal in column 2 is not reached" in problems
 
 
+def test_close_columns_keep_two_nets_off_one_track():
+    """A ends in column 1 and B starts in column 2: they share a track unless columns 1 and 2 are close."""
+    spec = terminals(("A", 0, "top"), ("A", 1, "top"), ("B", 2, "top"), ("B", 3, "top"))
+    for close in (set(), {0}, {2}):
+        rt = route(Channel(4, 4, spec, close=close))
+        assert track_of(rt, "A") == track_of(rt, "B") == {0}, close
+    ch = Channel(4, 4, spec, close={1})
+    rt = route(ch)
+    assert check_route(ch, rt) == []
+    assert track_of(rt, "A") != track_of(rt, "B")
+    # the route that shares the track is refused by the check once the columns are close
+    shared = route(Channel(4, 4, spec))
+    assert check_route(ch, shared) == ["track 0, columns 1 and 2: met1 of nets A and B in close columns"]
+    # one track is then too few
+    with pytest.raises(AltrowError, match="router"):
+        route(Channel(4, 1, spec, close={1}))
+
+
 @pytest.mark.parametrize("ch, message", [
+    (Channel(3, 4, terminals(("A", 0, "top"), ("A", 2, "top")), close={2}), "close column 2 has no neighbour"),
+    (Channel(3, 4, terminals(("A", 0, "top"), ("A", 2, "top")), close={-1}), "close column -1 has no neighbour"),
     (Channel(3, 4, terminals(("A", 0, "top"), ("A", 3, "top"))), "column 3 is outside"),
     (Channel(3, 4, terminals(("A", -1, "top"), ("A", 2, "top"))), "column -1 is outside"),
     (Channel(3, 4, terminals(("A", 0, "top"), ("A", 2, "left"))), "unknown side 'left'"),
@@ -233,8 +253,9 @@ def random_channel(seed):
     free = {c for c in range(columns) if c not in {t.column for t in found}}
     floor = [rng.randint(-1, tracks - 1) for _ in range(columns)] if rng.random() < 0.3 else None
     blocked = {(rng.randrange(tracks), rng.randrange(columns)): rng.choice(nets)} if rng.random() < 0.3 else {}
+    close = {c for c in range(columns - 1) if rng.random() < 0.3}
     return Channel(columns, tracks, found, top_floor=floor, blocked=blocked, free=free,
-                   sep=rng.choice([1, 2, 3])), rng
+                   sep=rng.choice([1, 2, 3]), close=close), rng
 
 
 def outcome(ch):
@@ -254,7 +275,7 @@ def test_random_channels(seed):
             assert check_route(ch, first) == [], k
         shuffled = rng.sample(ch.terminals, len(ch.terminals))
         assert outcome(Channel(ch.columns, ch.tracks, shuffled, top_floor=ch.top_floor, blocked=ch.blocked,
-                               free=ch.free, sep=ch.sep)) == first, k
+                               free=ch.free, sep=ch.sep, close=ch.close)) == first, k
 
 
 def _greedy_trap():

@@ -114,3 +114,76 @@ def test_hv_retarget_maps_length_and_keeps_wl():
     assert {s.device for s in by.values()} == {"pfet_g5v0d10v5", "nfet_g5v0d10v5"}
     assert all(s.l == 0.5 for s in by.values())
     assert by["N1"].w == pytest.approx(0.42 * 0.5 / 0.15, rel=0.02)
+
+
+def _port_cell(port_type="nfet_01v8", writer_n="nfet_01v8_lvt", far=None):
+    """A keeper node K held from KAPWR, written from W (driven from VPWR) through an nMOS port. With
+    far = "KAPWR" or "VPWR", W's own pull-up goes through two P channels in series to that supply
+    instead of one to VPWR, and K's through two to the other."""
+    from altrow.source import Cell, Device, Port
+    ports = [Port("A", "input"), Port("E", "input"), Port("KAPWR", "inout", "power"),
+             Port("VGND", "inout", "ground"), Port("VNB", "inout", "ground"), Port("VPB", "inout", "power"),
+             Port("VPWR", "inout", "power")]
+    near_w, near_k = ("VPWR", "KAPWR") if far != "VPWR" else ("KAPWR", "VPWR")
+    w_type = "pfet_01v8" if near_w == "VPWR" else "pfet_01v8_hvt"
+    k_type = "pfet_01v8_hvt" if near_k == "KAPWR" else "pfet_01v8"
+    devices = [
+        Device("WP", w_type, 0.64, 0.15, "data", "W", "A", near_w, "VPB"),
+        Device("WN", writer_n, 0.42, 0.15, "data", "W", "A", "VGND", "VNB"),
+        Device("PT", port_type, 0.42, 0.15, "data", "K", "E", "W", "VNB"),
+        Device("KN", "nfet_01v8", 0.42, 0.5, "keeper", "K", "A", "VGND", "VNB"),
+    ]
+    if far is None:
+        devices.append(Device("KP", "pfet_01v8_hvt", 0.42, 0.5, "keeper", "K", "A", "KAPWR", "VPB"))
+    else:
+        # K reaches its supply through two P channels; W reaches the other through one
+        devices += [Device("KP", "pfet_01v8_hvt", 0.42, 0.5, "keeper", "K", "A", "KX", "VPB"),
+                    Device("KQ", k_type, 0.42, 0.15, "data", "KX", "E", near_k, "VPB")]
+    return Cell("altr_x", ports, devices)
+
+
+def test_port_between_keeper_and_writer_takes_the_always_on_type():
+    """The port joins a node held from KAPWR to one driven from VPWR, so it is on both; the writer,
+    one P channel from VPWR and two (through the port's node) from nothing else, is gated."""
+    check_cell(_port_cell())
+    with pytest.raises(AltrowError, match="device PT: its channel reaches KAPWR, so it uses pfet_01v8_hvt or nfet_01v8, not nfet_01v8_lvt"):
+        check_cell(_port_cell(port_type="nfet_01v8_lvt"))
+    with pytest.raises(AltrowError, match="device WN: on the gated path, so it uses pfet_01v8 or nfet_01v8_lvt, not nfet_01v8"):
+        check_cell(_port_cell(writer_n="nfet_01v8"))
+
+
+@pytest.mark.parametrize("far", ["KAPWR", "VPWR"])
+def test_the_nearer_pull_up_decides(far):
+    """A net takes the supply the fewest P channels reach, in both orders: the writer's N follows
+    its own one-channel supply, not the one two channels away."""
+    want_n = "nfet_01v8_lvt" if far == "KAPWR" else "nfet_01v8"
+    wrong_n = "nfet_01v8" if far == "KAPWR" else "nfet_01v8_lvt"
+    check_cell(_port_cell(writer_n=want_n, far=far))
+    with pytest.raises(AltrowError, match="device WN: "):
+        check_cell(_port_cell(writer_n=wrong_n, far=far))
+
+
+def test_pull_up_supplies_tie_and_none():
+    """Equal reach gives both supplies; a net no P channel reaches gives none."""
+    from altrow.source import Cell, Device, Port, _pull_up_supplies
+    ports = [Port("A", "input"), Port("KAPWR", "inout", "power"), Port("VPWR", "inout", "power"),
+             Port("VGND", "inout", "ground"), Port("VNB", "inout", "ground"), Port("VPB", "inout", "power")]
+    c = Cell("altr_x", ports, [
+        Device("P1", "pfet_01v8_hvt", 0.42, 0.15, "data", "Y", "A", "KAPWR", "VPB"),
+        Device("P2", "pfet_01v8", 0.42, 0.15, "data", "Y", "A", "VPWR", "VPB"),
+        Device("N1", "nfet_01v8", 0.42, 0.15, "data", "Y", "A", "Z", "VNB"),
+        Device("N2", "nfet_01v8", 0.42, 0.15, "data", "Z", "A", "VGND", "VNB"),
+    ])
+    up = _pull_up_supplies(c)
+    assert up["Y"] == {"KAPWR", "VPWR"}
+    assert up["Z"] == set()
+    # one P channel to one supply and two to the other, in both orders: the nearer alone
+    for near, far in (("VPWR", "KAPWR"), ("KAPWR", "VPWR")):
+        c = Cell("altr_x", ports, [
+            Device("P1", "pfet_01v8", 0.42, 0.15, "data", "Y", "A", near, "VPB"),
+            Device("P2", "pfet_01v8", 0.42, 0.15, "data", "Y", "A", "M", "VPB"),
+            Device("P3", "pfet_01v8", 0.42, 0.15, "data", "M", "A", far, "VPB"),
+        ])
+        up = _pull_up_supplies(c)
+        assert up["Y"] == {near}, near
+        assert up["M"] == {far}, near

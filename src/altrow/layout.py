@@ -8,7 +8,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from altrow import AltrowError
-from altrow.place import place, widen
+from altrow.place import placements, widen
 from altrow.primitives import Shapes, contact_row, fingered_fet, poly_contact, snap, tap, via_stack
 from altrow.retarget import Sized
 from altrow.route import Channel, Route, Terminal, check_route, load, route
@@ -194,19 +194,34 @@ def build_fill(cell: Cell, t: Template, R: RuleTable) -> Layout:
 
 # ---------------------------------------------------------------- cells with devices
 
+PLACEMENTS_TRIED = 12      # placements of the least width and breaks routed before any is widened
+
+
 def build_logic(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> Layout:
-    """Place, then draw and route; where the router runs out of tracks, widen the rows by an empty
-    column near the densest one and try again, up to the template's count."""
-    P, N = place(cell.name, sized, cell.p_order, cell.n_order)
+    """Place, then draw and route. Where the router runs out of tracks, route the next placement of
+    the same width and breaks, least dense first, up to PLACEMENTS_TRIED of them; where none
+    routes, widen the first by an empty column near the densest one and try again, up to the
+    template's count."""
+    found = placements(cell.name, sized, cell.p_order, cell.n_order)
+    P, N = found[0]
+    try:
+        return draw_logic(cell, sized, P, N, t, R)
+    except RouteShortage as e:
+        shortage = e
+    for P2, N2 in found[1:PLACEMENTS_TRIED]:
+        try:
+            return draw_logic(cell, sized, P2, N2, t, R)
+        except RouteShortage:
+            continue
     retries = int(t["limits.route_retries"])
-    for attempt in range(retries + 1):
+    for _ in range(retries):
+        P, N = widen(P, N, shortage.column)
         try:
             return draw_logic(cell, sized, P, N, t, R)
         except RouteShortage as e:
-            if attempt == retries:
-                why = str(e).removesuffix(" (router)")
-                raise AltrowError(f"{cell.name}: {why}, after {retries} empty columns (router)") from None
-            P, N = widen(P, N, e.column)
+            shortage = e
+    why = str(shortage).removesuffix(" (router)")
+    raise AltrowError(f"{cell.name}: {why}, after {retries} empty columns (router)") from None
 
 
 class RouteShortage(Exception):
@@ -333,7 +348,7 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
     reach = {p.name: pin_reach(p, pin_cols[p.name], strap, ys, R) for p in signal_pins}
     blocks: set[str] = set()
     for _ in range(len(signal_pins) + 1):
-        ch = build_channel(cell, P, N, strap, gate_terminal, ys, t, R, {n: pin_cols[n] for n in blocks})
+        ch = build_channel(cell, P, N, strap, gate_terminal, ys, xs, t, R, {n: pin_cols[n] for n in blocks})
         try:
             rt = route(ch)
         except AltrowError as e:
@@ -396,9 +411,10 @@ def pin_column(cell: Cell, p, P: list, N: list, groups: list, gate_net: dict, st
 
 
 def build_channel(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, ys: list[float],
-                  t: Template, R: RuleTable, pin_blocks: dict[str, int]) -> Channel:
+                  xs: list[float], t: Template, R: RuleTable, pin_blocks: dict[str, int]) -> Channel:
     """The routing problem: a terminal per strap and per poly group, the lowest track each P strap
-    may reach and the highest each N strap may, the pins' access points, and the free columns."""
+    may reach and the highest each N strap may, the pins' access points, the free columns, and the
+    neighbouring columns too near for two nets' met1 via pads side by side on one track."""
     m = R("ct.1") / 2
     gap = R("li.3")
     cols = len(P)
@@ -424,6 +440,7 @@ def build_channel(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict
     fixed = {}
     if any(tm.net == "KAPWR" for tm in terminals):
         fixed["KAPWR"] = track_index(ys, t["trunks.kapwr_y"], cell.name, "trunks.kapwr_y")
+    close = close_columns(xs, R)
     blocked = {}
     for net, col in sorted(pin_blocks.items()):
         for y in t["pins.gate_access_y"]:
@@ -431,7 +448,15 @@ def build_channel(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict
     free = {i for i in range(cols) if not (P[i] and (P[i].dev or (i, "p") in strap))
             and not (N[i] and (N[i].dev or (i, "n") in strap)) and i not in gate_terminal}
     return Channel(cols, len(ys), terminals, fixed=fixed, top_floor=floor, bottom_ceiling=ceiling,
-                   blocked=blocked, free=free, sep=2)
+                   blocked=blocked, free=free, sep=2, close=close)
+
+
+def close_columns(xs: list[float], R: RuleTable) -> set[int]:
+    """Columns whose right neighbour is nearer than a met1 via pad's length and m1.2: two nets'
+    pads there, side by side on one track, would break the met1 spacing."""
+    pad = via_stack(R, 0.0, 0.0, "met1").rects["met1"][0]
+    reach = (pad[2] - pad[0]) + R("m1.2")
+    return {i for i in range(len(xs) - 1) if xs[i + 1] - xs[i] < reach - 1e-9}
 
 
 def pin_reach(p, col: int, strap: dict, ys: list[float], R: RuleTable) -> list[int]:

@@ -101,8 +101,16 @@ KEPT = 200                # complete placements kept to choose the least dense f
 
 
 def place(cell: str, devices: list[Sized], p_order: list[str] | None, n_order: list[str] | None) -> tuple[list, list]:
-    """The aligned P and N token lists of a cell. Given orders are kept and only the flips are
-    chosen; without them the columns are paired, ordered and flipped by the search below."""
+    """The aligned P and N token lists of a cell: the first of its placements."""
+    return placements(cell, devices, p_order, n_order)[0]
+
+
+def placements(cell: str, devices: list[Sized], p_order: list[str] | None,
+               n_order: list[str] | None) -> list[tuple[list, list]]:
+    """The aligned P and N token lists of a cell's placements that tie the best in width and
+    breaks, least dense first (the search's order between equals). Given orders are kept and only
+    the flips are chosen, which gives one placement; without them the columns are paired, ordered
+    and flipped by the search below."""
     rows = {pol: sorted((d for d in devices if d.polarity == pol), key=lambda d: d.name) for pol in "pn"}
     if (p_order is None) != (n_order is None):
         given, missing = ("p_order", "n_order") if n_order is None else ("n_order", "p_order")
@@ -111,7 +119,7 @@ def place(cell: str, devices: list[Sized], p_order: list[str] | None, n_order: l
     if p_order is not None:
         p = _checked_order(cell, "p_order", p_order, rows["p"])
         n = _checked_order(cell, "n_order", n_order, rows["n"])
-        return align(row_tokens(p), row_tokens(n), cell)
+        return [align(row_tokens(p), row_tokens(n), cell)]
 
     units = []
     for p, n in pair_columns(rows["p"], rows["n"]):
@@ -121,7 +129,7 @@ def place(cell: str, devices: list[Sized], p_order: list[str] | None, n_order: l
                               f"row (placement)")
     search = _Search(units, SEARCH_NODES)
     search.run()
-    return least_dense(search.equals())
+    return by_density(search.equals())
 
 
 def net_density(P: list, N: list) -> int:
@@ -143,8 +151,13 @@ def net_density(P: list, N: list) -> int:
 
 def least_dense(paths: list[tuple]) -> tuple[list, list]:
     """Of placements equal in width and breaks, the one whose nets stack least; then the first."""
-    placements = [_tokens(path) for path in paths]
-    return min(placements, key=lambda pn: net_density(*pn))
+    return by_density(paths)[0]
+
+
+def by_density(paths: list[tuple]) -> list[tuple[list, list]]:
+    """Placements equal in width and breaks, least dense first; equals keep their order."""
+    found = [_tokens(path) for path in paths]
+    return sorted(found, key=lambda pn: net_density(*pn))
 
 
 def _checked_order(cell: str, which: str, order, row: list[Sized]) -> list[Sized]:

@@ -31,6 +31,9 @@ class Channel:
     free: set[int] = field(default_factory=set)
     sep: int = 2
     pads: dict[int, int] = field(default_factory=dict)     # column -> track level of its gate pad
+    # columns c whose neighbour c + 1 is too near for two nets' via pads on one track (met1 spacing):
+    # there a net's piece that ends in c and another's that starts in c + 1 may not share the track
+    close: set[int] = field(default_factory=set)
 
     def floor(self, column: int) -> int:
         return self.tracks - 1 if self.top_floor is None else self.top_floor[column]
@@ -63,6 +66,15 @@ class Piece:
     right: int
 
 
+def apart(ch: Channel, a: Piece, b: Piece) -> bool:
+    """Two pieces of different nets may share a track: they overlap in no column, and where one ends
+    in the column just before the other starts, those columns are not close."""
+    first, second = (a, b) if a.right < b.left else (b, a)
+    if not first.right < second.left:
+        return False
+    return not (second.left == first.right + 1 and first.right in ch.close)
+
+
 # input
 
 def _validate(ch: Channel) -> None:
@@ -91,6 +103,10 @@ def _validate(ch: Channel) -> None:
     for column in sorted(ch.free):
         if not 0 <= column < ch.columns:
             raise AltrowError(f"channel: free column {column} is outside the channel's {ch.columns} columns (router)")
+    for column in sorted(ch.close):
+        if not 0 <= column < ch.columns - 1:
+            raise AltrowError(f"channel: close column {column} has no neighbour to its right in the channel's "
+                              f"{ch.columns} columns (router)")
     for column, track in sorted(ch.pads.items()):
         if not (0 <= column < ch.columns and 0 <= track < ch.tracks):
             raise AltrowError(f"channel: pad (track {track}, column {column}) is outside the channel (router)")
@@ -308,7 +324,7 @@ def _left_edge(ch: Channel, pieces: list[Piece], edges: dict, allowed: dict, ran
         ready.sort(key=lambda p: (max(allowed[p]) > track, -below.get(p, 0), p.left, p.net, p.right))
         here: list[Piece] = []
         for piece in ready:
-            if all(o.net == piece.net or o.right < piece.left or piece.right < o.left for o in here):
+            if all(o.net == piece.net or apart(ch, o, piece) for o in here):
                 placed[piece] = track
                 here.append(piece)
     return placed
@@ -326,7 +342,7 @@ def _search(ch: Channel, pieces: list[Piece], edges: dict, allowed: dict) -> dic
 
     def fits(piece: Piece, track: int) -> bool:
         for other, k in placed.items():
-            if k == track and other.net != piece.net and not (other.right < piece.left or piece.right < other.left):
+            if k == track and other.net != piece.net and not apart(ch, other, piece):
                 return False
         if any(q in placed and placed[q] + ch.sep > track for q in preds[piece]):
             return False
@@ -453,6 +469,11 @@ def _check_metal(ch: Channel, rt: Route) -> list[str]:
     for (track, column), nets in sorted(metal.items()):
         if len(nets) > 1:
             problems.append(f"track {track}, column {column}: met1 of nets {', '.join(sorted(nets))}")
+        if column in ch.close:
+            for other in sorted(metal.get((track, column + 1), set()) - nets):
+                for net in sorted(nets - {other}):
+                    problems.append(f"track {track}, columns {column} and {column + 1}: met1 of nets {net} and "
+                                    f"{other} in close columns")
     for (track, column), owner in sorted(ch.blocked.items()):
         for net in sorted(metal.get((track, column), set()) - {owner}):
             problems.append(f"track {track}, column {column}: net {net} on a point kept for {owner}")

@@ -105,6 +105,33 @@ def _channel_groups(cell: Cell) -> list[tuple[set[str], set[str]]]:
     return list(groups.values())
 
 
+def _pull_up_supplies(cell: Cell) -> dict[str, set[str]]:
+    """The supply that pulls each net up: VPWR or KAPWR, whichever the fewest P channels in series
+    reach from the net (both where they tie). A write port or a pass gate between a node held
+    from KAPWR and one driven from VPWR is then on both, while the writer behind it, one channel
+    from VPWR, is on VPWR alone. A net that no P channel reaches has none."""
+    p_edges = defaultdict(list)
+    for d in cell.devices:
+        if SRC_TYPES.get(d.type) == "p":
+            p_edges[d.d].append(d.s)
+            p_edges[d.s].append(d.d)
+    found = {}
+    for net in {n for d in cell.devices for n in (d.d, d.s)} - set(SUPPLIES):
+        seen, frontier, hit = {net}, [net], set()
+        while frontier and not hit:
+            nxt = []
+            for a in frontier:
+                for b in p_edges[a]:
+                    if b in ("VPWR", "KAPWR"):
+                        hit.add(b)
+                    elif b not in seen and b not in SUPPLIES:
+                        seen.add(b)
+                        nxt.append(b)
+            frontier = nxt
+        found[net] = hit
+    return found
+
+
 def check_cell(cell: Cell) -> None:
     """Refuse a bad source with one line naming the cell, the device or net, and the rule."""
     c = cell.name
@@ -146,10 +173,18 @@ def check_cell(cell: Cell) -> None:
         if sorted(order) != row:
             raise AltrowError(f"{c}: {pol}_order {order} is not a permutation of the {pol.upper()} devices {row}")
     # threshold follows the supply, strength follows the role
+    # A device takes the supplies of its own terminals and the pull-up supply of each net it
+    # joins; a device on neither (an N-only path) takes those of its channel-connected group.
     by_name = {d.name: d for d in cell.devices}
-    for devs, supplies in _channel_groups(cell):
+    pull_up = _pull_up_supplies(cell)
+    for devs, group_supplies in _channel_groups(cell):
         for name in sorted(devs):
             d = by_name[name]
+            supplies = {n for n in (d.d, d.s) if n in ("VPWR", "KAPWR")}
+            for net in (d.d, d.s):
+                supplies |= pull_up.get(net, set())
+            if not supplies:
+                supplies = group_supplies
             if d.role == "switch":
                 want = SWITCH_TYPES[SRC_TYPES[d.type]]
                 if d.type != want:
