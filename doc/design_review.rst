@@ -43,10 +43,13 @@ First round
      - Both retention flops take SLEEP. Their clock generator is on KAPWR and forces both port
        phases off while SLEEP is 1. During the hold no KAPWR node may have a conducting path to a
        gated node. The benches hold D at 0 and at 1.
-     - Nothing yet, since the retention flops are not drawn. Held by ``altr_*:drc:altr_srdfxtp_*``
-       and the other drawn checks of that cell, ``altr_*:spec`` (retention_wpms_collapse,
-       retention_wpms_sleep), ``altrow:brief:retention-test`` and
-       ``altrow:brief:fault-master_port_open``.
+     - For altr_srdfxtp_wpms_1, ``spec:retention_wpms_collapse`` and ``spec:retention_wpms_sleep``
+       in both sign-off runs (at commit 59e7c5b VVDD ends the hold under 0.0003% and the flop
+       draws at most 0.92 nA), with D held at 0 and at 1. The fault ``master_port_open`` is
+       caught by ``spec:retention_wpms_sleep`` in hv. In src its patched cell does not route, and
+       the escape is held by ``altr_src:faults:master_port_open``. The TGMS flop is held by
+       ``altr_*:drc:altr_srdfxtp_tgms_*`` and the rest of its rows
+       (*altr_srdfxtp_wpms_1: retention through a one-second sleep*).
    * - R2
      - OpenROAD's pdngen puts a switch under each strap and deletes any switch cell that spans
        fewer than two rows (warning PDN-223). altr_hdrsw_4 is one row high, so nothing would drive
@@ -75,8 +78,10 @@ First round
        matched by the lvs item of altr_hdrsw_4 in both sign-off runs, and by
        ``test_header_and_bleeder_connect_as_drawn``. Both configurations set
        ``[spice] options = "gmin=1e-15"``. On the schematic, the hdrsw bench gives a bleed time of
-       at most 0.090 us (*altr_hdrsw_4: switch and bleeder sizing*). The collapse after extraction
-       is held by ``altrow:brief:retention-test`` and ``altrow:brief:fault-bleeder_inverted``.
+       at most 0.090 us (*altr_hdrsw_4: switch and bleeder sizing*). After extraction,
+       ``spec:retention_wpms_collapse`` in both sign-off runs at commit 59e7c5b (VVDD under 10%
+       within 5.1 ns of SLEEP, and under 0.0003% at the end of a 1 s hold), and the fault
+       ``bleeder_inverted``, caught by that row in both.
    * - R5
      - A row ``hdrsw.drop_pct <= 5`` at the rated current that the same bench prints can never
        fail, so it bound nothing.
@@ -202,16 +207,23 @@ Second round and the first build
      - SLEEP forces only the port phases, and the slave's feedback stays enabled. The locked
        retention rows run at ``hold_s = 1``, and the hold also waits for the storage nodes to
        settle.
-     - Nothing yet. Held by ``altr_*:spec`` (retention_tgms_q), ``altrow:brief:retention-test``
-       and ``altrow:brief:fault-tgms_feedback_removed``.
+     - The retention_wpms bench holds for 1 s and until every storage node has settled, in both
+       sign-off runs at commit 59e7c5b (every hold settled in its first second). With the WPMS
+       slave keeper moved to the gated rail (fault ``keeper_on_gated_rail``) the hv slave at -40 C
+       was still moving after 8 s, and that run printed no Q. The TGMS flop is held by
+       ``altr_*:spec:retention_tgms_*``, ``altrow:brief:retention-test`` and
+       ``altrow:brief:fault-tgms_feedback_removed``.
    * - S2
      - A bench that writes 1 and keeps D at 1 hides a slave that drifts towards D. A bench that
        reads Q after a new CLK edge captures D afresh and scores 100% with nothing retained.
      - high
      - The benches run all four pairs of stored bit and held D, with D changed after the clock is
        gated, and read Q before the first CLK edge. The bank inverts its inputs before the sleep.
-     - The locked rows state it. Held by ``altrow:brief:retention-test`` and
-       ``altrow:brief:block-bank-hv``.
+     - The retention_wpms bench runs the four pairs as four flops, changes D at 50 ns with CLK
+       held low since 40 ns, and reads Q with no CLK edge after the wake:
+       ``spec:retention_wpms_q`` in both sign-off runs at commit 59e7c5b (least 99.998%), and the
+       fault ``keeper_on_gated_rail``, caught by that row in both. The TGMS bench and the bank are
+       held by ``altrow:brief:retention-test`` and ``altrow:brief:block-bank-hv``.
    * - S3
      - A clock gate on the switched rail powers up in an unknown state as SLEEP falls, and can
        clock the flops from a master written by unpowered inverters.
@@ -227,9 +239,12 @@ Second round and the first build
      - The locked rows ``retention_wpms_sleep`` and ``retention_tgms_sleep`` bound the flop's own
        KAPWR current at the end of the hold (500 nA), and ``bank_sleep`` bounds the bank's
        (5000 nA). The fault ``master_port_open`` must fail ``retention_wpms_sleep``.
-     - The rows are in the locked limits, which the lock item of both sign-off runs compares. Held
-       by ``altr_*:spec``, ``altrow:brief:retention-test`` and
-       ``altrow:brief:fault-master_port_open``.
+     - ``spec:retention_wpms_sleep`` in both sign-off runs at commit 59e7c5b (at most 0.92 nA),
+       beside a sum of the off devices' currents within 0.2% of the bench on the schematic
+       (*altr_srdfxtp_wpms_1: retention through a one-second sleep*). ``master_port_open`` is caught
+       by that row in hv (8.1 to 26.5 uA) and escapes in src, held by
+       ``altr_src:faults:master_port_open``. The TGMS row is held by
+       ``altr_*:spec:retention_tgms_*``.
    * - S5
      - Rows that share a rail share an n-well. A kit tap in the flipped row joins KAPWR, through
        altr_tap_1, to VVDD.
@@ -367,6 +382,81 @@ found six more.
      - Such a dogleg is drawn as one met1 bar with a single mcon, where the net has a terminal
        in that column.
      - The drc items of altr_dfxtp_wpms_1 in both sign-off runs.
+
+The WPMS retention flip-flop
+----------------------------
+
+Drawing altr_srdfxtp_wpms_1 and its retention bench found seven more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The source check typed a device by its whole channel-connected group. The write ports join
+       the KAPWR keeper nodes to the VPWR writers, so I1 to I5 would have had to take the
+       always-on types.
+     - medium
+     - A net takes the supply that the fewest P channels in series reach (both where they tie). A
+       device is typed by its own supply terminals and those of the nets it joins, and falls back
+       to its group where no P channel reaches. The ports are then always-on and the writers
+       gated.
+     - ``test_port_between_keeper_and_writer_takes_the_always_on_type``,
+       ``test_the_nearer_pull_up_decides`` and ``test_pull_up_supplies_tie_and_none``.
+   * - W2
+     - With CKS = NOR(CKM, SLEEP), CKS goes high for one gate delay as SLEEP falls at the wake,
+       before CKM rises, and opens the slave to writers still at 0 V. Found by reasoning, not
+       simulated.
+     - high
+     - CKS = NOR(CKB, SLEEP) with CKB = !CLK, which stays 0 while CLK is low.
+     - ``spec:retention_wpms_q`` in both sign-off runs at commit 59e7c5b. No run of the other
+       variant was made.
+   * - W3
+     - The kit's ss model of pfet_01v8_hvt at W 0.42 and L 0.45 to 0.5 conducts 0.1 to 3.7 uA
+       with its gate at its source, against 0.6 pA at the other corners and sizes. With keepers
+       of 0.42/0.5 the src flop's sleep current at ss, 125 C was 1168 nA on the schematic.
+     - high
+     - The retention flop's keeper PMOS are 0.47/0.55. altr_dfxtp_wpms_1 keeps 0.42/0.5, whose
+       leakage no row binds yet.
+     - ``spec:retention_wpms_sleep`` in the src sign-off run at commit 59e7c5b (0.25 nA at ss,
+       125 C). The reference flop's leakage at ss is open until its Liberty (``altr_*:liberty``).
+   * - W4
+     - Two nets' met1 via pads side by side on one track in neighbouring columns were 0.11 apart
+       (m1.2, 0.14). The router had only kept nets out of the same column.
+     - high
+     - The channel lists its close columns (neighbours nearer than a pad and m1.2), and no two
+       nets' pieces may end and start across one on the same track.
+     - ``test_close_columns_keep_two_nets_off_one_track``,
+       ``test_close_columns_just_past_met1_spacing``, the random channels, and the drc items of
+       the flop in both sign-off runs.
+   * - W5
+     - In src, pin D of the flop has one met1 landing where the template asks for two: its
+       second free track lies beside another net's via pad in the neighbouring contact column.
+       Keeping that point for D leaves the six-track channel no route.
+     - medium
+     - None yet. The placer and router need more slack in src (Part 4 and a router that takes
+       pin landings into account).
+     - Held by ``altrow:miss:test_every_signal_pin_has_two_access_points[src-altr_srdfxtp_wpms_1]``.
+   * - W6
+     - The fault ``master_port_open`` does not route in src. Every variant of the patch tried
+       leaves the channel one track short, so the build stops and the fault is no catch.
+     - medium
+     - The layout step now routes up to 12 placements of the least width and breaks before it
+       widens one. That was not enough here. The hv fault is caught.
+     - Held by ``altr_src:faults:master_port_open``.
+   * - W7
+     - Over a 1 s hold with 5 ms steps the trapezoidal rule rang from point to point (a flop's
+       KAPWR current swung between +7.8 and -7.8 uA), and a measure's result kept six digits,
+       which put the wake 60 ns early.
+     - high
+     - The bench uses Gear integration and finds its crossings by walking the time points.
+     - The hand check of the sleep current (0.886 nA against the bench's 0.885 nA, hv, tt, 125 C,
+       schematic), and the wake times in the report.
 
 What the first build showed about the plan
 ------------------------------------------

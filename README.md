@@ -10,6 +10,8 @@ builds it for two row templates: `src` (1.8 V, site `unithd`, abuts sky130_fd_sc
     make          # builds the library: both templates, all views but Liberty (build/<template>/)
     make check    # runs the tests and sign-off of every set=ci configuration
 
+`make build TEMPLATES=hv` builds one template's views only.
+
 `make lef` renews the committed LEF views (`lef/<template>/`) from the last build. The views
 built today are GDS, CDL, .mag and LEF. Verilog, Liberty and the datasheets are not written yet
 and stand as open items in `signoff/pending`.
@@ -31,7 +33,7 @@ and stand as open items in `signoff/pending`.
     rules/        sky130A.toml: the kit's rules by name, with the document section each was read from
     src/altrow/   source, retarget (map and fold), primitives (Part 1), place (Part 2), route (Part 3),
                   layout, views, cli
-    benches/      ngspice decks that signoff runs
+    benches/      ngspice decks that signoff runs, and *_hand.sp decks run by hand beside them
     signoff/      configurations, the locked limits, pending
     lef/          committed LEF views per template (generated; `make lef`)
     tests/        pytest; cases/ holds inputs written here, fixtures/ files taken from elsewhere (none yet),
