@@ -455,8 +455,11 @@ Drawing altr_srdfxtp_wpms_1 and its retention bench found seven more.
        which put the wake 60 ns early.
      - high
      - The bench uses Gear integration and finds its crossings by walking the time points.
-     - The hand check of the sleep current (0.886 nA against the bench's 0.885 nA, hv, tt, 125 C,
-       schematic), and the wake times in the report.
+     - The sum of the off devices' currents (0.886 nA against the bench's 0.885 nA, hv, tt,
+       125 C, schematic), and ``tests/test_retention_bench.py``, which runs the deck's control
+       section on made-up waveforms: crossings against a hand calculation, the least Q and the
+       greatest current in both orders, the settling bound and the 95% read just past each limit,
+       and a missing or garbled ``hold_s``.
 
 What the first build showed about the plan
 ------------------------------------------

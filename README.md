@@ -33,7 +33,7 @@ and stand as open items in `signoff/pending`.
     rules/        sky130A.toml: the kit's rules by name, with the document section each was read from
     src/altrow/   source, retarget (map and fold), primitives (Part 1), place (Part 2), route (Part 3),
                   layout, views, cli
-    benches/      ngspice decks that signoff runs, and *_hand.sp decks run by hand beside them
+    benches/      ngspice decks that signoff runs, and *_hand.sp decks, second simulations run outside signoff
     signoff/      configurations, the locked limits, pending
     lef/          committed LEF views per template (generated; `make lef`)
     tests/        pytest; cases/ holds inputs written here, fixtures/ files taken from elsewhere (none yet),

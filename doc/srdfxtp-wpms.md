@@ -89,6 +89,8 @@ Two things had to be dealt with in the deck. Over the hold's long steps the trap
 from point to point (a flop's KAPWR current swung between +7.8 and -7.8 uA where the operating
 point gives picoamps), so the deck uses Gear integration. A measure's result keeps six digits,
 which put the wake 60 ns early, so the SLEEP and VVDD crossings are found by walking the points.
+`tests/test_retention_bench.py` runs the deck's control section on sources in place of the cells,
+and `tests/test_margin_bench.py` does the same for wpms_margin.
 
 ## Results after extraction
 
@@ -123,7 +125,7 @@ The write margin of this cell, from the same runs (wpms_margin, now covering bot
 | src | 34.70% | tt, -40 C, master D = 1 | 29.85% (altr_dfxtp_wpms_1, ss, 125 C) |
 | hv | 40.05% | tt, -40 C, master D = 1 | 40.03% (altr_dfxtp_wpms_1, tt, -40 C) |
 
-## Sleep current by hand
+## Sleep current from the off devices
 
 `benches/retention_wpms_hand.sp` sums the off devices of X2 in hv at tt, 125 C from the kit's
 models, each alone with vdd across it and its gate at its source. The one exception is PMB, whose
