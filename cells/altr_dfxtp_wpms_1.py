@@ -5,7 +5,9 @@ high, so neither keeper ever has to drive the other latch. I5 reads the slave. T
 long and weak, and every writer overpowers its keeper through its port (the wpms_margin bench).
 The nMOS sit at L 0.28 so that the hv N band (0.77) holds each in one finger and the hv cell stays
 within the latch-up reach of the taps on both sides; I1P is wide so that D1 holds up while PMA
-carries the master keeper's pull (altr_dfxtp_wpms_1: schematic sizing and write margin)."""
+carries the master keeper's pull (altr_dfxtp_wpms_1: schematic sizing and write margin). The
+keepers' PMOS are 0.47/0.55: at 0.42/0.5 the kit's ss model of pfet_01v8_hvt conducts microamps
+with its gate at its source, which also read into the ss write margins."""
 from altrow.source import Cell, Device, Port
 
 CELL = Cell(
@@ -28,9 +30,9 @@ CELL = Cell(
         # master: ports and keeper (MA = !D, MB = D)
         Device("PMA",  "nfet_01v8_lvt", 0.42, 0.28, "data",   "MA",  "CKM", "D1",   "VNB"),
         Device("PMB",  "nfet_01v8_lvt", 0.42, 0.28, "data",   "MB",  "CKM", "D2",   "VNB"),
-        Device("KMAP", "pfet_01v8_hvt", 0.42, 0.5,  "keeper", "MA",  "MB",  "VPWR", "VPB"),
+        Device("KMAP", "pfet_01v8_hvt", 0.47, 0.55, "keeper", "MA",  "MB",  "VPWR", "VPB"),
         Device("KMAN", "nfet_01v8",     0.42, 0.5,  "keeper", "MA",  "MB",  "VGND", "VNB"),
-        Device("KMBP", "pfet_01v8_hvt", 0.42, 0.5,  "keeper", "MB",  "MA",  "VPWR", "VPB"),
+        Device("KMBP", "pfet_01v8_hvt", 0.47, 0.55, "keeper", "MB",  "MA",  "VPWR", "VPB"),
         Device("KMBN", "nfet_01v8",     0.42, 0.5,  "keeper", "MB",  "MA",  "VGND", "VNB"),
         # slave writers: D3 = !MB = !D, D4 = !MA = D
         Device("I3P",  "pfet_01v8",     0.65, 0.15, "data",   "D3",  "MB",  "VPWR", "VPB"),
@@ -40,9 +42,9 @@ CELL = Cell(
         # slave: ports and keeper (SL = !D, SB = D)
         Device("PSA",  "nfet_01v8_lvt", 0.42, 0.28, "data",   "SL",  "CKS", "D3",   "VNB"),
         Device("PSB",  "nfet_01v8_lvt", 0.42, 0.28, "data",   "SB",  "CKS", "D4",   "VNB"),
-        Device("KSAP", "pfet_01v8_hvt", 0.42, 0.5,  "keeper", "SL",  "SB",  "VPWR", "VPB"),
+        Device("KSAP", "pfet_01v8_hvt", 0.47, 0.55, "keeper", "SL",  "SB",  "VPWR", "VPB"),
         Device("KSAN", "nfet_01v8",     0.42, 0.5,  "keeper", "SL",  "SB",  "VGND", "VNB"),
-        Device("KSBP", "pfet_01v8_hvt", 0.42, 0.5,  "keeper", "SB",  "SL",  "VPWR", "VPB"),
+        Device("KSBP", "pfet_01v8_hvt", 0.47, 0.55, "keeper", "SB",  "SL",  "VPWR", "VPB"),
         Device("KSBN", "nfet_01v8",     0.42, 0.5,  "keeper", "SB",  "SL",  "VGND", "VNB"),
         # output
         Device("I5P",  "pfet_01v8",     0.84, 0.15, "data",   "Q",   "SL",  "VPWR", "VPB"),
