@@ -6,7 +6,7 @@ import pytest
 
 from altrow import AltrowError
 from altrow.access import access_points
-from altrow.layout import Layout, build_layout, close_columns, track_ys, vt_clearance
+from altrow.layout import Layout, build_layout, close_columns, column_positions, track_ys, vt_clearance
 from altrow.primitives import via_stack
 from altrow.place import Tok, align, row_tokens
 from altrow.retarget import Sized, retarget
@@ -345,3 +345,34 @@ def test_hvtp_just_past_its_spacing_to_a_plain_pfet_gate(space, ok, rules):
     else:
         with pytest.raises(AltrowError, match="hvtp within hvtp.4 of its gate"):
             vt_implants(L, P, [None] * 3, [0.0, gx, 0.0], t, rules, True)
+
+
+# ---- a gate beside a wider device's diffusion
+
+def _row_of_two(l, w_left, w_right, mirror=False):
+    """Two P devices sharing a contact: a gate of length l and width w_left, then one of L 0.15 and
+    width w_right; mirror puts them the other way round."""
+    a = Sized("A", "pfet_01v8_hvt", "p", "", False, "data", w_left, 1, l, "m", "ga", "s", "VPB",
+              "pfet_01v8_hvt", w_left, l, 1.0, 0.02)
+    b = Sized("B", "pfet_01v8_hvt", "p", "", False, "data", w_right, 1, 0.15, "d", "gb", "m", "VPB",
+              "pfet_01v8_hvt", w_right, 0.15, 1.0, 0.02)
+    P = [Tok("C", "s"), Tok("G", "ga", a), Tok("C", "m"), Tok("G", "gb", b), Tok("C", "d")]
+    return (P[::-1] if mirror else P), [None] * 5
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_gate_keeps_poly4_from_a_wider_neighbours_diffusion(mirror, rules):
+    """One site holds the gate only while l / 2 + poly.4 + the diffusion's half width round a
+    contact fits in it; just past that, two; a neighbour no wider needs none of it."""
+    t = load_template(ROOT / "templates" / "src.toml")
+    hw = rules("licon.1") / 2 + rules("licon.5a")
+    l_fit = 2 * (t.site - rules("poly.4") - hw)
+    gate, contact = (1, 2) if not mirror else (3, 2)
+
+    def sites(l, w_right):
+        xs = column_positions(*_row_of_two(l, 0.47, w_right, mirror), t, rules)
+        return round(abs(xs[contact] - xs[gate]) / t.site)
+
+    assert sites(l_fit, 1.0) == 1
+    assert sites(l_fit + 0.01, 1.0) == 2
+    assert sites(l_fit + 0.01, 0.47) == 1

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from altrow import AltrowError
 from altrow.place import placements, widen
-from altrow.primitives import Shapes, contact_row, fingered_fet, poly_contact, snap, tap, via_stack
+from altrow.primitives import Shapes, contact_row, diff_half_width, fingered_fet, poly_contact, snap, tap, via_stack
 from altrow.retarget import Sized
 from altrow.route import Channel, Route, Terminal, check_route, load, route
 from altrow.rules import RuleTable
@@ -43,8 +43,9 @@ class Layout:
 
 def column_positions(P: list, N: list, t: Template, R: RuleTable) -> list[float]:
     """x of every column: columns sit on site centres; a gate column is as many sites from its
-    contact columns as its length needs (licon.11 from the gate to the contact), and a low-Vt
-    gate stands lvtn.4b + lvtn.9 + hvtp.3 from an hvt gate in the neighbouring gate column."""
+    contact columns as its length needs (licon.11 from the gate to the contact, and poly.4 from
+    its poly end to the diffusion of a wider device that shares the contact), and a low-Vt gate
+    stands lvtn.4b + lvtn.9 + hvtp.3 from an hvt gate in the neighbouring gate column."""
     site = t.site
     vt_gap = R("lvtn.4b") + R("lvtn.9") + R("hvtp.3")
     pos = [float(t["edges.end_sites"])]
@@ -54,6 +55,10 @@ def column_positions(P: list, N: list, t: Template, R: RuleTable) -> list[float]
             g = row[i] if i % 2 == 1 else row[i - 1]
             if g and g.kind == "G" and g.dev:
                 need = g.dev.l / 2 + R("licon.11") + R("licon.1") / 2
+                # a wider device across the shared contact: the gate's poly end faces its diffusion
+                far = row[i - 2] if i % 2 == 1 else (row[i + 1] if i + 1 < len(row) else None)
+                if far and far.kind == "G" and far.dev and far.dev.w_finger > g.dev.w_finger + 1e-9:
+                    need = max(need, g.dev.l / 2 + R("poly.4") + diff_half_width(R))
                 step = max(step, int(-(-round(need / site, 6) // 1)))
         if i % 2 == 1 and i >= 3:
             apart = vt_clearance(gate_devices(P, N, i - 2), gate_devices(P, N, i), vt_gap)
