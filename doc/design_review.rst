@@ -44,7 +44,7 @@ First round
        phases off while SLEEP is 1. During the hold no KAPWR node may have a conducting path to a
        gated node. The benches hold D at 0 and at 1.
      - For altr_srdfxtp_wpms_1, ``spec:retention_wpms_collapse`` and ``spec:retention_wpms_sleep``
-       in both sign-off runs (at commit 59e7c5b VVDD ends the hold under 0.0003% and the flop
+       in both sign-off runs (at commit e08c59e VVDD ends the hold under 0.0003% and the flop
        draws at most 0.92 nA), with D held at 0 and at 1. The fault ``master_port_open`` is
        caught by ``spec:retention_wpms_sleep`` in hv. In src its patched cell does not route, and
        the escape is held by ``altr_src:faults:master_port_open``. The TGMS flop is held by
@@ -79,7 +79,7 @@ First round
        ``test_header_and_bleeder_connect_as_drawn``. Both configurations set
        ``[spice] options = "gmin=1e-15"``. On the schematic, the hdrsw bench gives a bleed time of
        at most 0.090 us (*altr_hdrsw_4: switch and bleeder sizing*). After extraction,
-       ``spec:retention_wpms_collapse`` in both sign-off runs at commit 59e7c5b (VVDD under 10%
+       ``spec:retention_wpms_collapse`` in both sign-off runs at commit e08c59e (VVDD under 10%
        within 5.1 ns of SLEEP, and under 0.0003% at the end of a 1 s hold), and the fault
        ``bleeder_inverted``, caught by that row in both.
    * - R5
@@ -208,7 +208,7 @@ Second round and the first build
        retention rows run at ``hold_s = 1``, and the hold also waits for the storage nodes to
        settle.
      - The retention_wpms bench holds for 1 s and until every storage node has settled, in both
-       sign-off runs at commit 59e7c5b (every hold settled in its first second). With the WPMS
+       sign-off runs at commit e08c59e (every hold settled in its first second). With the WPMS
        slave keeper moved to the gated rail (fault ``keeper_on_gated_rail``) the hv slave at -40 C
        was still moving after 8 s, and that run printed no Q. The TGMS flop is held by
        ``altr_*:spec:retention_tgms_*``, ``altrow:brief:retention-test`` and
@@ -221,7 +221,7 @@ Second round and the first build
        gated, and read Q before the first CLK edge. The bank inverts its inputs before the sleep.
      - The retention_wpms bench runs the four pairs as four flops, changes D at 50 ns with CLK
        held low since 40 ns, and reads Q with no CLK edge after the wake:
-       ``spec:retention_wpms_q`` in both sign-off runs at commit 59e7c5b (least 99.998%), and the
+       ``spec:retention_wpms_q`` in both sign-off runs at commit e08c59e (least 99.998%), and the
        fault ``keeper_on_gated_rail``, caught by that row in both. The TGMS bench and the bank are
        held by ``altrow:brief:retention-test`` and ``altrow:brief:block-bank-hv``.
    * - S3
@@ -239,7 +239,7 @@ Second round and the first build
      - The locked rows ``retention_wpms_sleep`` and ``retention_tgms_sleep`` bound the flop's own
        KAPWR current at the end of the hold (500 nA), and ``bank_sleep`` bounds the bank's
        (5000 nA). The fault ``master_port_open`` must fail ``retention_wpms_sleep``.
-     - ``spec:retention_wpms_sleep`` in both sign-off runs at commit 59e7c5b (at most 0.92 nA),
+     - ``spec:retention_wpms_sleep`` in both sign-off runs at commit e08c59e (at most 0.92 nA),
        beside a sum of the off devices' currents within 0.2% of the bench on the schematic
        (*altr_srdfxtp_wpms_1: retention through a one-second sleep*). ``master_port_open`` is caught
        by that row in hv (8.1 to 26.5 uA) and escapes in src, held by
@@ -281,8 +281,8 @@ Second round and the first build
      - high
      - The locked row ``wpms_write_margin`` (least margin at least 20% of vdd) was added, and the
        fault list starts with the specification's four.
-     - The wpms_margin bench meets the row in both sign-off runs on altr_dfxtp_wpms_1 (least
-       29.85% in src, 40.03% in hv). ``router_swaps_nets`` fails lvs in both runs.
+     - The wpms_margin bench meets the row in both sign-off runs on both WPMS cells (least 34.70%
+       in src and 40.05% in hv at commit e08c59e). ``router_swaps_nets`` fails lvs in both runs.
        ``keeper_length_dropped`` is caught by the build's refusal and the W/L test, and escapes
        the margin row, which ``altr_hv:faults:keeper_length_dropped`` holds open (F5 below). The
        other two faults are held by ``altrow:brief:fault-tgms_feedback_removed`` and
@@ -386,7 +386,7 @@ found six more.
 The WPMS retention flip-flop
 ----------------------------
 
-Drawing altr_srdfxtp_wpms_1 and its retention bench found seven more.
+Drawing altr_srdfxtp_wpms_1 and its retention bench found eight more.
 
 .. list-table::
    :header-rows: 1
@@ -414,17 +414,17 @@ Drawing altr_srdfxtp_wpms_1 and its retention bench found seven more.
        simulated.
      - high
      - CKS = NOR(CKB, SLEEP) with CKB = !CLK, which stays 0 while CLK is low.
-     - ``spec:retention_wpms_q`` in both sign-off runs at commit 59e7c5b. No run of the other
+     - ``spec:retention_wpms_q`` in both sign-off runs at commit e08c59e. No run of the other
        variant was made.
    * - W3
      - The kit's ss model of pfet_01v8_hvt at W 0.42 and L 0.45 to 0.5 conducts 0.1 to 3.7 uA
        with its gate at its source, against 0.6 pA at the other corners and sizes. With keepers
        of 0.42/0.5 the src flop's sleep current at ss, 125 C was 1168 nA on the schematic.
      - high
-     - The retention flop's keeper PMOS are 0.47/0.55. altr_dfxtp_wpms_1 keeps 0.42/0.5, whose
-       leakage no row binds yet.
-     - ``spec:retention_wpms_sleep`` in the src sign-off run at commit 59e7c5b (0.25 nA at ss,
-       125 C). The reference flop's leakage at ss is open until its Liberty (``altr_*:liberty``).
+     - The keeper PMOS of both WPMS flops are 0.47/0.55. The leak had also pulled the
+       reference flop's ss write margins down (29.85% at ss, 125 C in src, now 37.76%).
+     - ``spec:retention_wpms_sleep`` (0.25 nA at ss, 125 C in src) and ``spec:wpms_write_margin``
+       in the sign-off runs at commit e08c59e.
    * - W4
      - Two nets' met1 via pads side by side on one track in neighbouring columns were 0.11 apart
        (m1.2, 0.14). The router had only kept nets out of the same column.
@@ -460,6 +460,16 @@ Drawing altr_srdfxtp_wpms_1 and its retention bench found seven more.
        section on made-up waveforms: crossings against a hand calculation, the least Q and the
        greatest current in both orders, the settling bound and the 95% read just past each limit,
        and a missing or garbled ``hold_s``.
+   * - W8
+     - With the reference flop's keeper PMOS at L 0.55, a keeper gate one site from a contact
+       shared with a wider device put its poly end 0.067 from that device's diffusion (poly.4,
+       0.075) in src. Column spacing had counted only the gate's own contact.
+     - high
+     - A gate column also keeps l / 2 + poly.4 + the diffusion's half width round a contact from
+       a neighbouring contact column where the device across it is wider.
+     - ``test_gate_keeps_poly4_from_a_wider_neighbours_diffusion`` (both orders, just within
+       and just past one site), and the drc item of altr_dfxtp_wpms_1 in the src sign-off run at
+       commit e08c59e.
 
 What the first build showed about the plan
 ------------------------------------------

@@ -3,7 +3,9 @@ failing case kept in. It runs every time; its failure is reported and does not f
 and its passing fails the session (strict), so that its row is dropped once it is mended."""
 from __future__ import annotations
 
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -76,3 +78,13 @@ def project(tmp_path):
         shutil.copytree(ROOT / d, tmp_path / d)
     (tmp_path / "cells").mkdir()
     return tmp_path
+
+
+def run_deck(text: str, folder: Path) -> tuple[dict[str, float], str]:
+    """Run a deck in ngspice in folder; the figures it prints as 'name = number', and its output."""
+    (folder / "bench.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    out = done.stdout + done.stderr
+    figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s+=\s+(\S+)\s*$", out, re.M)}
+    return figures, out

@@ -2,12 +2,10 @@
 benches/wpms_margin.sp is kept as it is, and the cells are replaced by sources that give each
 written node's level and each reading stage's trip point."""
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_deck as run
 
 BENCH = ROOT / "benches" / "wpms_margin.sp"
 VDD = 1.8
@@ -44,18 +42,6 @@ def deck(levels: dict[str, float], trip=0.8, first=(1.5, 1.0), leave_out=()) -> 
         lines.append(f"V{prefix}m0o_d1 {prefix}m0o.d1 0 {first[0]}")
         lines.append(f"E{prefix}ta_d2 {prefix}ta.d2 0 VOL = '{2 * first[1]} - V(sweep)'")
     return "\n".join(lines) + "\n" + control + "\n.end\n"
-
-
-def run(text: str, tmp_path) -> tuple[dict[str, float], str]:
-    (tmp_path / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300)
-    out = done.stdout + done.stderr
-    figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s+=\s+(\S+)\s*$", out, re.M)}
-    return figures, out
-
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def test_each_margin_is_its_trip_less_its_level(tmp_path):

@@ -2,12 +2,10 @@
 benches/retention_wpms.sp is kept as it is, and the cells are replaced by sources that give each
 flop's Q, storage nodes and KAPWR current, VVDD and the buffered SLEEP."""
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_deck as run
 
 BENCH = ROOT / "benches" / "retention_wpms.sp"
 VDD = 1.8
@@ -47,18 +45,6 @@ def deck(q=(0.0, 0.0, VDD, VDD), current_na=(0.1, 0.1, 0.1, 0.1), vvdd_floor=0.0
     for n in NODES:
         lines.append(f"V{n.replace('.', '_')} {n} 0 pwl(0 0.9 100 {0.9 + drift * 100})")
     return "\n".join(lines) + "\n" + control + "\n.end\n"
-
-
-def run(text: str, tmp_path) -> tuple[dict[str, float], str]:
-    (tmp_path / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300)
-    out = done.stdout + done.stderr
-    figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s+=\s+(\S+)\s*$", out, re.M)}
-    return figures, out
-
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def test_a_healthy_run_prints_every_figure(tmp_path):

@@ -32,7 +32,8 @@ L 0.5, and the keepers to L 1.0 at half the W/L.
 | CK1P, CK2P | pfet_01v8 | 0.42 / 0.15 | 1.4 / 0.5 |
 | I1P | pfet_01v8 | 1.00 / 0.15, two fingers | 3.33 / 0.5, two fingers |
 | I2P, I3P, I4P | pfet_01v8 | 0.65 / 0.15 | 2.17 / 0.5, two fingers |
-| every keeper (K*P, K*N) | pfet_01v8_hvt, nfet_01v8 | 0.42 / 0.5 | 0.42 / 1.0 |
+| keeper PMOS (K*P) | pfet_01v8_hvt | 0.47 / 0.55 | 0.425 / 1.0 |
+| keeper NMOS (K*N) | nfet_01v8 | 0.42 / 0.5 | 0.42 / 1.0 |
 | I5P | pfet_01v8 | 0.84 / 0.15, two fingers | 2.8 / 0.5, two fingers |
 | I5N | nfet_01v8_lvt | 0.42 / 0.15 | 1.4 / 0.5, two fingers |
 
@@ -42,8 +43,12 @@ The reasons behind the unusual ones:
   fingers. Drawn at 0.42/0.15, every hv nMOS took two, and the cell came out 34.08 um wide. That is
   past the latch-up reach of the taps on both sides (drc items LU.2 and LU.3 failed in the middle
   of the cell). At 0.42/0.28 each is one finger and the hv cell is 24.48 um wide.
-- **Keepers at 0.42/0.5.** That is the weakest keeper hv can draw: W/L below 0.84 in src would
-  fold under the least modelled width once hv halves it.
+- **Keepers at W/L 0.84 to 0.85.** That is the weakest keeper hv can draw: W/L below 0.84 in src
+  would fold under the least modelled width once hv halves it. The PMOS are 0.47/0.55 and not
+  0.42/0.5, because the kit's ss model of pfet_01v8_hvt at 0.42/0.5 conducts microamps with its
+  gate at its source (*altr_srdfxtp_wpms_1: retention through a one-second sleep*). That leak also
+  pulled on the written node, so the ss margins read with 0.42/0.5 keepers (commit cc77aca, below)
+  were the model's, not the cell's.
 - **I1P two fingers wide.** On the master's D = 0 write, KMAN pulls D1 down through PMA while I2
   reads D1. With I1P at 0.65 the master's margin fell to -3.4% at ss, -40 C in src.
 
@@ -56,33 +61,41 @@ point of the keeper inverter that reads the node, less that level, as a share of
 prints the master and slave margins for D = 1 and D = 0, and `least_pct`, the least of the four,
 for the locked row `wpms_write_margin` (at least 20%).
 
-Least margin after extraction, from `signoff run signoff/altr_src.toml -D set=ci` and
-`signoff run signoff/altr_hv.toml -D set=ci` (both in `make check`) at commit cc77aca:
+Least of the cell's four margins after extraction, from `signoff run signoff/altr_src.toml -D
+set=ci` and `signoff run signoff/altr_hv.toml -D set=ci` (both in `make check`) at commit
+e08c59e:
 
 | template | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| src | tt_027C_1v80 | 35.56% | 36.58% | 36.85% |
-| src | ss_125C_1v60 | 32.89% | 33.21% | 29.85% |
-| hv | tt_027C_3v30 | 40.03% | 40.30% | 40.71% |
-| hv | ss_125C_3v00 | 41.31% | 41.52% | 41.87% |
+| src | tt_027C_1v80 | 35.36% | 36.42% | 36.75% |
+| src | ss_125C_1v60 | 35.59% | 36.83% | 37.76% |
+| hv | tt_027C_3v30 | 40.07% | 40.34% | 40.76% |
+| hv | ss_125C_3v00 | 41.34% | 41.55% | 41.91% |
 
-The schematic runs (`signoff sim signoff/altr_src.toml wpms_margin --schematic --at
-temp=-40,27,125 -j 1`, and the same for hv) print the same figures to four places. The bench
-is DC and the extraction adds only capacitance, so that is expected. In src the least is the
-master's D = 0 write at ss, 125 C. In hv all four margins lie within 0.1% of each other.
+The bench now covers altr_srdfxtp_wpms_1 too, and the row takes the least over both cells (34.70%
+in src and 40.05% in hv, both from the retention flop at tt, -40 C). The schematic runs (`signoff
+sim signoff/altr_src.toml wpms_margin --schematic --at temp=-40,27,125 -j 1`, and the same for hv,
+at commit 55e5c99) print the same figures to two places. The bench is DC and the extraction adds
+only capacitance, so that is expected. In src the least is the master's D = 1 write at tt, -40 C.
+In hv all four margins lie within 0.1% of each other.
+
+With the keeper PMOS at 0.42/0.5 (commit cc77aca) the src margins at ss were 32.89%, 33.21% and
+29.85% at -40, 27 and 125 C. The leaking ss model of that size pulled them down, more as it got
+hotter, while tt and hv moved by less than 1%.
 
 **Second simulation.** `benches/wpms_margin_hand.sp` rebuilds the master's D = 1 write in hv at
-tt, 27 C from the kit's devices alone. KMAP (0.42/1.0) has its gate at 1.2571 V, where the bench's
+tt, 27 C from the kit's devices alone. KMAP (0.425/1.0) has its gate at 1.2571 V, where the bench's
 first operating point left MB, and pulls MA up against I1N and PMA in series. It gives MA at
-0.0620 V and KMB's trip at 1.3845 V, a margin of 40.08%. The bench prints 40.30% there. The same
-deck prints the unit figures for the hand calculation: KMAP carries 10.25 uA and the series pair
-is 6070 ohm, so MA sits at 10.25 uA x 6070 ohm = 0.062 V and the margin is (1.3845 - 0.062) / 3.3
-= 40.1%. A margin of half or twice this, or of the other sign, would stand out.
+0.0625 V and KMB's trip at 1.3862 V, a margin of 40.11%. The bench prints 40.34% there (schematic,
+commit 55e5c99). The same deck prints the unit figures for the hand calculation: KMAP carries
+10.33 uA and the series pair is 6070 ohm, so MA sits at 10.33 uA x 6070 ohm = 0.0627 V and the
+margin is (1.3862 - 0.0627) / 3.3 = 40.1%. A margin of half or twice this, or of the other sign,
+would stand out.
 
 **Function.** The `wpms_function` bench clocks the cell with D changing between edges and reads Q
 after each edge. `signoff sim signoff/altr_src.toml wpms_function --schematic --at
 temp=-40,27,125 -j 1`, and the same for hv, print `q_ok = 1` at both corners and all three
-temperatures. No locked row uses it. It was written because the write-margin bench could not see
+temperatures (commit 55e5c99, with the keepers of today). No locked row uses it. It was written because the write-margin bench could not see
 the fault below.
 
 ## What sizing showed
@@ -112,11 +125,13 @@ whose nets stack least, because src has only six met1 tracks. The router runs tr
 tracks (hv has nine) and li1 verticals in the columns. It takes the left-edge order under the
 vertical constraints, then the longest constraint chain first, then a bounded search, and breaks
 constraint cycles with doglegs. Two nets' vias in one column stay two tracks apart, because their
-met1 pads on neighbouring tracks are too close. A pin's two access tracks are taken from the
+met1 pads on neighbouring tracks are too close, and two nets' pieces may not end and start on one
+track across neighbouring columns nearer than a pad and m1.2. A gate column keeps poly.4 from the
+diffusion of a wider device across its shared contact. A pin's two access tracks are taken from the
 tracks the route leaves free at its column; only where fewer than two are left are the
 template's access tracks kept clear and the cell routed again. Where the tracks run out, the cell
-is widened by an empty column and routed again, at most four times, and then refused with the
-nets named.
+is routed again from the next placement of equal width and breaks (up to twelve), then widened
+by an empty column and routed again, at most four times, and then refused with the nets named.
 
 ## Widths before and after Parts 2 and 3
 

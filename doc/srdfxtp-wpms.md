@@ -54,7 +54,7 @@ size. With its gate at its source and 1.8 V across it, a 0.42/0.5 device conduct
 at 27 C and 1.6 V), while 0.42/0.55, 0.46/0.55, 0.47/0.55 and 0.5/0.58 read 0.6 to 0.9 pA at
 every corner. With the first keepers the schematic's sleep current at ss, 125 C in src was
 1168 nA, and an operating point put 584 nA in each of the two off keeper PMOS. The new size keeps W/L at 0.85, the least that hv draws at its keeper length of
-1.0 without a finger under 0.42. altr_dfxtp_wpms_1 still uses 0.42/0.5 (see Open items).
+1.0 without a finger under 0.42. altr_dfxtp_wpms_1 now uses the same keeper PMOS.
 
 I2P, I3P and I4P drive nodes that only a port reads. At 0.65 each folded into two hv fingers and
 the hv cell came out 30.24 um wide, with LU.2 and LU.3 failing in its middle. At 0.52 each is one
@@ -95,8 +95,8 @@ and `tests/test_margin_bench.py` does the same for wpms_margin.
 ## Results after extraction
 
 From `signoff run signoff/altr_src.toml -D set=ci` and `signoff run signoff/altr_hv.toml -D
-set=ci` at commit 59e7c5b, on the extracted netlists. Q margin is the least of the four flops,
-sleep current the greatest. Collapse runs from the buffered SLEEP at vdd/2 to VVDD under 10%, wake
+set=ci` at commit e08c59e, on the extracted netlists (the runs at 59e7c5b gave the same figures).
+Q margin is the least of the four flops, sleep current the greatest. Collapse runs from the buffered SLEEP at vdd/2 to VVDD under 10%, wake
 from SLEEP falling to VVDD over 90%. With only four flops on VVDD both take nanoseconds.
 
 | template | corner | temp | Q margin | VVDD at end of hold | sleep current | collapse | wake |
@@ -118,12 +118,13 @@ The locked limits are a Q margin of at least 90%, VVDD at most 10% and a sleep c
 500 nA, so the least headroom is in the sleep current at hv, tt, 125 C (0.92 nA). In hv the
 flops whose master and slave hold different bits (X2, X3) draw about 50% more than X1 and X4.
 
-The write margin of this cell, from the same runs (wpms_margin, now covering both WPMS cells):
+The write margin of this cell, from the sign-off runs at commit e08c59e (wpms_margin, now covering
+both WPMS cells):
 
 | template | least of the four, this cell | where | least over both cells (the row) |
 |---|---|---|---|
-| src | 34.70% | tt, -40 C, master D = 1 | 29.85% (altr_dfxtp_wpms_1, ss, 125 C) |
-| hv | 40.05% | tt, -40 C, master D = 1 | 40.03% (altr_dfxtp_wpms_1, tt, -40 C) |
+| src | 34.70% | tt, -40 C, master D = 1 | 34.70% (this cell) |
+| hv | 40.05% | tt, -40 C, master D = 1 | 40.05% (this cell) |
 
 ## Sleep current from the off devices
 
@@ -174,7 +175,5 @@ src channel one track short. In hv the same patch is caught.
   `test_every_signal_pin_has_two_access_points[src-altr_srdfxtp_wpms_1]`). Its second free
   track lies beside another net's via pad in the neighbouring contact column.
 - The src channel has little slack for this cell. Small changes to its source do not route.
-- altr_dfxtp_wpms_1 keeps keeper PMOS of 0.42/0.5, whose ss leakage reads in microamps. No row
-  binds its leakage today, but its Liberty leakage at ss will show it.
 - No Verilog or Liberty yet, so signoff's logic check does not bind the function. The retention
   bench and the write margin are the only runs of this cell.
