@@ -246,10 +246,19 @@ def test_low_vt_gate_stands_clear_of_an_hvt_gate(rules):
     t = load_template(ROOT / "templates" / "src.toml")
     c = _mixed_vt_cell("pfet_01v8", "nfet_01v8_lvt")
     L = build_layout(c, retarget(c, t, 0.005), t, rules)
-    gates = {col["x"]: col for col in L.columns if col["kind"] == "G"}
-    xs = sorted(gates)
-    assert xs[1] - xs[0] >= 0.075 + 0.25 + 0.74 - 1e-9
     hvtp = L.shapes.rects["hvtp"]
+    # the kit's Magic deck: a low-Vt gate 0.74 from an hvt gate (lvtn.4b + lvtn.9 + hvtp.3), here
+    # on the square measure, which is the stricter
+    inside = lambda g, rs: any(r[0] <= g[0] and g[2] <= r[2] and r[1] <= g[1] and g[3] <= r[3] for r in rs)
+    gate = [(max(p[0], d[0]), max(p[1], d[1]), min(p[2], d[2]), min(p[3], d[3]))
+            for p in L.shapes.rects["poly"] for d in L.shapes.rects["diff"]
+            if p[0] < d[2] and d[0] < p[2] and p[1] < d[3] and d[1] < p[3]]
+    low = [g for g in gate if inside(g, L.shapes.rects["lvtn"])]
+    high = [g for g in gate if inside(g, hvtp)]
+    assert low and high
+    for a in low:
+        for b in high:
+            assert max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= 0.74 - 1e-9
     strip = t.band("hvtp_strip")
     assert (0.0, strip[0], L.width, strip[1]) in hvtp
     for r in L.shapes.rects["lvtn"]:
@@ -269,7 +278,7 @@ def test_hvt_only_cells_keep_the_whole_hvtp_band(rules):
     assert all(r[0] >= band[0] and r[2] <= band[2] and r[1] >= band[1] - 0.18 for r in L.shapes.rects["hvtp"])
 
 
-@pytest.mark.parametrize("wp,wn,ok", [(0.675, 0.515, True), (0.68, 0.515, False), (0.675, 0.52, False)])
+@pytest.mark.parametrize("wp,wn,ok", [(0.675, 0.42, True), (0.68, 0.42, False), (0.675, 0.425, False)])
 def test_src_fingers_just_past_the_mixed_vt_bands(wp, wn, ok, rules):
     t = load_template(ROOT / "templates" / "src.toml")
     c = _mixed_vt_cell("pfet_01v8", "nfet_01v8_lvt", wp, wn)
@@ -317,9 +326,9 @@ def _implant_layout(t, lvtn_x0, hvtp_x1):
 def test_lvtn_just_past_its_spacing_to_hvtp(closer, ok, rules):
     from altrow.layout import vt_implants
     t = load_template(ROOT / "templates" / "src.toml")
-    # the hvtp piece runs down to the band's bottom at 1.25, 0.185 over the lvtn top at 1.065;
-    # at dx the corners are just lvtn.9 apart
-    dy = t.band("hvtp")[0] - 1.065
+    # the hvtp piece runs down to its own bottom at 1.305 (a finger too wide for the hvt band),
+    # 0.24 over the lvtn top at 1.065; at dx the corners are just lvtn.9 apart
+    dy = min(t.band("hvtp")[0], 1.305) - 1.065
     dx = math.ceil(((rules("lvtn.9") ** 2 - dy ** 2) ** 0.5) / 0.005 - 1e-9) * 0.005
     L = _implant_layout(t, round(2.0 + dx - closer, 3), 2.0)
     if ok:

@@ -15,11 +15,17 @@ def _drop_key(text: str, dotted: str) -> str:
     *tables, key = dotted.split(".")
     section = None
     out = []
+    depth = 0
     for line in text.splitlines():
+        if depth:
+            depth += line.split("#")[0].count("[") - line.split("#")[0].count("]")
+            continue
         m = re.match(r"\s*\[([^\]]+)\]\s*(#.*)?$", line)
         if m:
             section = m.group(1)
         if re.match(rf"\s*\"?{re.escape(key)}\"?\s*=", line) and section == (".".join(tables) or None):
+            value = line.split("#")[0]
+            depth = value.count("[") - value.count("]")      # a list that runs on over further lines
             continue
         out.append(line)
     return "\n".join(out) + "\n"

@@ -8,6 +8,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from altrow import AltrowError
+from altrow.compact import LEFT, RIGHT, Pos, Strip, compact, compactor_rules, constraint_graph, gates, layout_shapes, nm
 from altrow.place import placements, widen
 from altrow.primitives import Shapes, contact_row, diff_half_width, fingered_fet, poly_contact, snap, tap, via_stack
 from altrow.retarget import Sized
@@ -32,11 +33,25 @@ class Layout:
     columns: list[dict] = field(default_factory=list)
     route: object = None
     channel: object = None
+    loose_width: float = 0.0     # before compaction
+    compaction: object = None    # the compactor's Result
+    plan: object = None
+    rows: tuple = ()             # the placement, P and N
 
     def metal(self, net: str, layer: str, r) -> None:
         """A metal shape of a net: drawn, and remembered for pins and obstructions."""
         rect = self.shapes.add(layer, *r)
         self.nets[net][layer].append(rect)
+
+
+@dataclass
+class Plan:
+    """What the first drawing decided, kept when the cell is drawn again at compacted columns."""
+    route: Route
+    channel: Channel
+    pin_cols: dict
+    access: dict
+    kapwr: int | None
 
 
 # ---------------------------------------------------------------- columns
@@ -153,14 +168,14 @@ def kapwr_pin(L: Layout, t: Template, R: RuleTable, x: float, y: float) -> None:
 
 # ---------------------------------------------------------------- cells without devices
 
-def build_tap(cell: Cell, t: Template, R: RuleTable) -> Layout:
+def build_tap(cell: Cell, t: Template, R: RuleTable, x: float | None = None, width: float | None = None) -> Layout:
     """altr_tap_1: an n+ tap on KAPWR (li1, mcon, met1, via to the met2 pin) and a p+ tap to VGND,
-    with the implants swapped over each tap."""
+    with the implants swapped over each tap, in one column at x."""
     sites = int(cell.extra.get("sites", 1))
-    W, H = snap(sites * t.site), t.height
+    W, H = Pos(width or snap(sites * t.site), RIGHT), t.height
     L = Layout(cell.name, t.name, W, H)
     draw_frame(L, t, R, "tap")
-    x = t.track_x("li1", 0)
+    x = Pos(t.track_x("li1", 0) if x is None else x, 0)
     pb, nb = t.band("ptap"), t.band("ntap")
     pt, pli = tap(R, "p", x, *pb)
     nt, nli = tap(R, "n", x, *nb)
@@ -207,26 +222,73 @@ def build_logic(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> La
     the same width and breaks, least dense first, up to PLACEMENTS_TRIED of them; where none
     routes, widen the first by an empty column near the densest one and try again, up to the
     template's count."""
+    loose = route_loose(cell, sized, t, R)
+    return compact_logic(cell, sized, *loose, t, R)
+
+
+def route_loose(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> tuple[list, list, Layout]:
+    """The first placement that routes, drawn on the loose site grid."""
     found = placements(cell.name, sized, cell.p_order, cell.n_order)
     P, N = found[0]
     try:
-        return draw_logic(cell, sized, P, N, t, R)
+        return P, N, draw_logic(cell, sized, P, N, t, R)
     except RouteShortage as e:
         shortage = e
     for P2, N2 in found[1:PLACEMENTS_TRIED]:
         try:
-            return draw_logic(cell, sized, P2, N2, t, R)
+            return P2, N2, draw_logic(cell, sized, P2, N2, t, R)
         except RouteShortage:
             continue
     retries = int(t["limits.route_retries"])
     for _ in range(retries):
         P, N = widen(P, N, shortage.column)
         try:
-            return draw_logic(cell, sized, P, N, t, R)
+            return P, N, draw_logic(cell, sized, P, N, t, R)
         except RouteShortage as e:
             shortage = e
     why = str(shortage).removesuffix(" (router)")
     raise AltrowError(f"{cell.name}: {why}, after {retries} empty columns (router)") from None
+
+
+def neighbour_strips(t: Template) -> list[Strip]:
+    out = []
+    for row in t["compactor.neighbour"]:
+        if not (isinstance(row, list) and len(row) == 4 and isinstance(row[0], str)
+                and all(isinstance(v, (int, float)) for v in row[1:])):
+            raise AltrowError(f"template {t.name}: compactor.neighbour row {row!r} is not [layer, distance, y0, y1]")
+        out.append(Strip(row[0], nm(row[1]), nm(row[2]), nm(row[3])))
+    return out
+
+
+def compaction_graph(L: Layout, xs: list[float], t: Template, R: RuleTable):
+    """The constraint graph of a layout drawn raw (implants unmerged) at columns xs."""
+    rules = compactor_rules(R, list(t["compactor.rules"]))
+    layers = {layer for rule in rules for layer in rule.layers} | {"poly", "diff"}
+    loose = {LEFT: 0, RIGHT: nm(L.width)} | {i: nm(x) for i, x in enumerate(xs)}
+    shapes = layout_shapes(L.shapes.rects, loose, layers - {"gate"})
+    shapes += gates(shapes)
+    return constraint_graph(shapes, rules, neighbour_strips(t), len(xs), tuple(t["compactor.merged"]))
+
+
+def compact_logic(cell: Cell, sized: list[Sized], P: list, N: list, loose: Layout, t: Template, R: RuleTable) -> Layout:
+    """Part 4: the loose layout drawn raw, its constraint graph, the longest path with pins and
+    KAPWR on their tracks, and the cell drawn again at the compacted columns with the same route."""
+    xs = [c["x"] for c in loose.columns]
+    raw = draw_logic(cell, sized, P, N, t, R, plan=loose.plan, xs=xs, width=loose.width, raw=True)
+    g = compaction_graph(raw, xs, t, R)
+    track = tuple(t["tracks.li1"]["x"])
+    pinned = {c: track for c in loose.plan.pin_cols.values()}
+    if loose.plan.kapwr is not None:
+        pinned[loose.plan.kapwr] = tuple(t["tracks.met2"]["x"])
+    try:
+        result = compact(g, len(xs), pinned, t.site)
+    except AltrowError as e:
+        raise AltrowError(f"{cell.name}: {e} (compactor)") from None
+    L = draw_logic(cell, sized, P, N, t, R, plan=loose.plan, xs=result.xs, width=result.width)
+    L.rows = (P, N)
+    L.loose_width = loose.width
+    L.compaction = result
+    return L
 
 
 class RouteShortage(Exception):
@@ -243,11 +305,18 @@ def track_ys(t: Template, R: RuleTable) -> list[float]:
     return sorted((y for y in t.tracks_y("met1") if lo - 1e-9 <= y <= hi + 1e-9), reverse=True)
 
 
-def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R: RuleTable) -> Layout:
-    xs = column_positions(P, N, t, R)
-    site = t.site
-    last = round(xs[-1] / site - 0.5)
-    W = snap((last + 1 + t["edges.end_sites"]) * site)
+def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R: RuleTable,
+               plan: Plan | None = None, xs: list[float] | None = None, width: float | None = None,
+               raw: bool = False) -> Layout:
+    """Draw a placement. Without a plan the columns stand on the loose site grid and the channel is
+    routed; with one, the columns stand at xs and the plan's route is drawn. Raw, for the
+    compactor: implants are left unmerged and each pin's two met1 landings are drawn."""
+    if plan is None:
+        xs = column_positions(P, N, t, R)
+        last = round(xs[-1] / t.site - 0.5)
+        width = snap((last + 1 + t["edges.end_sites"]) * t.site)
+    xs = [Pos(x, i) for i, x in enumerate(xs)]
+    W = Pos(width, RIGHT)
     H = t.height
     L = Layout(cell.name, t.name, W, H)
     local_hvtp = bool(t.band("hvtp")) and any(d.polarity == "p" and d.vt != "hvtp" for d in sized)
@@ -261,10 +330,14 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
     pad_y = (pc[0] - R("licon.8"), pc[1] + R("licon.8"))
 
     def finger_y(dev: Sized) -> tuple[float, float]:
-        """A finger's diffusion rows, on the channel side of its band."""
+        """A finger's diffusion rows, on the channel side of its band: an hvt P finger in the hvt
+        band where it fits, an lvt N finger in the lvt band."""
         if dev.polarity == "p":
-            return pb[0], snap(pb[0] + dev.w_finger)
-        return snap(nb[1] - dev.w_finger), nb[1]
+            hb = t.band("pdiff_hvt")
+            lo = hb[0] if hb and dev.vt == "hvtp" and dev.w_finger <= hb[1] - hb[0] + 1e-9 else pb[0]
+            return lo, snap(lo + dev.w_finger)
+        top = t.band("ndiff_lvt")[1] if dev.vt == "lvtn" else nb[1]
+        return snap(top - dev.w_finger), top
 
     # devices
     for row in (P, N):
@@ -277,9 +350,9 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
             gx = [xs[i] for i in idx]
             cx = sorted({xs[i - 1] for i in idx} | {xs[i + 1] for i in idx})
             L.shapes.merge(fingered_fet(R, gx, cx, d.l, d.w_finger, finger_y(d)[0], d.thick, d.vt, d.polarity, pad_y))
-    vt_implants(L, P, N, xs, t, R, local_hvtp)
+    vt_implants(L, P, N, xs, t, R, local_hvtp, raw)
     if t.band("hvi"):
-        hv_tip_implant(L, t, R)
+        hv_tip_implant(L, t, R, raw)
 
     # contacts on every diffusion column
     strap: dict[tuple[int, str], tuple] = {}
@@ -349,6 +422,47 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
     # left it fewer than two
     ys = track_ys(t, R)
     signal_pins = [p for p in cell.ports if p.use == "signal"]
+    if plan is None:
+        plan = plan_route(cell, P, N, strap, gate_terminal, groups, gate_net, signal_pins, ys, xs, t, R)
+    ch, rt, pin_cols, access = plan.channel, plan.route, plan.pin_cols, plan.access
+    draw_route(L, ch, rt, xs, ys, strap, pads, R)
+
+    # KAPWR: the via stack to the met2 pin at the KAPWR column nearest the middle; the router has
+    # already joined the columns on KAPWR's own track, unless there is only one
+    if plan.kapwr is not None:
+        ky = t["trunks.kapwr_y"]
+        ps = strap[(plan.kapwr, "p")]
+        L.metal("KAPWR", "li1", (ps[0], min(ps[1], ky - m), ps[2], max(ps[3], ky + m)))
+        kapwr_pin(L, t, R, xs[plan.kapwr], ky)
+
+    # pins: an input's li1 runs from its poly pad across its two access tracks
+    for p in signal_pins:
+        col = pin_cols[p.name]
+        near = nearest_two(access[p.name], ys, (t.band("poly_contact")[0] + t.band("poly_contact")[1]) / 2)
+        if p.direction == "input":
+            pad = pads[col]
+            lo, hi = min(ys[k] for k in near), max(ys[k] for k in near)
+            L.metal(p.name, "li1", (xs[col] - lic / 2, min(lo - m, pad[1]), xs[col] + lic / 2, max(hi + m, pad[3])))
+        L.labels.append(("li1.label", p.name, float(xs[col]), sum(ys[k] for k in near) / 2))
+        L.pins[p.name] = {"direction": p.direction, "use": "signal", "layers": {}}
+        if raw:
+            for k in near:
+                landing = via_stack(R, xs[col], ys[k], "met1").rects["met1"][0]
+                L.metal(p.name, "met1", landing)
+    if any(p.name == "KAPWR" for p in cell.ports):
+        L.pins["KAPWR"] = {"direction": "inout", "use": "power", "layers": {}}
+    L.columns = [{"x": float(xs[i]), "p": (P[i].net if P[i] else None), "n": (N[i].net if N[i] else None),
+                  "kind": "C" if i % 2 == 0 else "G"} for i in range(len(P))]
+    L.route = rt
+    L.channel = ch
+    L.plan = plan
+    return L
+
+
+def plan_route(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, groups: list, gate_net: dict,
+               signal_pins: list, ys: list[float], xs: list[float], t: Template, R: RuleTable) -> Plan:
+    """Route the channel; a pin's access tracks are blocked for other nets only where the route
+    left it fewer than two."""
     pin_cols = {p.name: pin_column(cell, p, P, N, groups, gate_net, strap) for p in signal_pins}
     reach = {p.name: pin_reach(p, pin_cols[p.name], strap, ys, R) for p in signal_pins}
     blocks: set[str] = set()
@@ -369,35 +483,10 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
     bad = check_route(ch, rt)
     if bad:
         raise AltrowError(f"{cell.name}: the route breaks its own rules: {bad[0]} (router)")
-    draw_route(L, ch, rt, xs, ys, strap, pads, R)
-
-    # KAPWR: the via stack to the met2 pin at the KAPWR column nearest the middle; the router has
-    # already joined the columns on KAPWR's own track, unless there is only one
     kap = [i for i in range(0, len(P), 2) if P[i] and P[i].net == "KAPWR" and (i, "p") in strap]
-    if kap:
-        ky = t["trunks.kapwr_y"]
-        mid = min(kap, key=lambda i: (abs(xs[i] - W / 2), xs[i]))
-        ps = strap[(mid, "p")]
-        L.metal("KAPWR", "li1", (ps[0], min(ps[1], ky - m), ps[2], max(ps[3], ky + m)))
-        kapwr_pin(L, t, R, xs[mid], ky)
-
-    # pins: an input's li1 runs from its poly pad across its two access tracks
-    for p in signal_pins:
-        col = pin_cols[p.name]
-        near = nearest_two(access[p.name], ys, (t.band("poly_contact")[0] + t.band("poly_contact")[1]) / 2)
-        if p.direction == "input":
-            pad = pads[col]
-            lo, hi = min(ys[k] for k in near), max(ys[k] for k in near)
-            L.metal(p.name, "li1", (xs[col] - lic / 2, min(lo - m, pad[1]), xs[col] + lic / 2, max(hi + m, pad[3])))
-        L.labels.append(("li1.label", p.name, xs[col], sum(ys[k] for k in near) / 2))
-        L.pins[p.name] = {"direction": p.direction, "use": "signal", "layers": {}}
-    if any(p.name == "KAPWR" for p in cell.ports):
-        L.pins["KAPWR"] = {"direction": "inout", "use": "power", "layers": {}}
-    L.columns = [{"x": xs[i], "p": (P[i].net if P[i] else None), "n": (N[i].net if N[i] else None),
-                  "kind": "C" if i % 2 == 0 else "G"} for i in range(len(P))]
-    L.route = rt
-    L.channel = ch
-    return L
+    middle = (xs[0] + xs[-1]) / 2
+    kapwr = min(kap, key=lambda i: (abs(xs[i] - middle), xs[i])) if kap else None
+    return Plan(rt, ch, pin_cols, access, kapwr)
 
 
 def pin_column(cell: Cell, p, P: list, N: list, groups: list, gate_net: dict, strap: dict) -> int:
@@ -546,13 +635,21 @@ def draw_route(L: Layout, ch: Channel, rt: Route, xs: list[float], ys: list[floa
             L.metal(net, "li1", (xs[c] - m, y0 - m, xs[c] + m, y1 + m))
 
 
-def vt_implants(L: Layout, P: list, N: list, xs: list[float], t: Template, R: RuleTable, local_hvtp: bool) -> None:
+def vt_implants(L: Layout, P: list, N: list, xs: list[float], t: Template, R: RuleTable, local_hvtp: bool,
+                raw: bool = False) -> None:
     """lvtn round each low-Vt N device, kept half of lvtn.2 from the VGND edge and run to a side
     that is nearer than that. Where the cell holds a P device without hvtp, hvtp stands only over
-    the hvt P devices, from the template's hvtp band up to a full-width strip at the top edge, and
-    runs to a side nearer than hvtp.2 (a kit neighbour's hvtp meets it there)."""
+    the hvt P devices, from the template's hvtp band (or lower, round a finger too wide for the hvt
+    band) up to a full-width strip at the top edge, and runs to a side nearer than hvtp.2 (a kit
+    neighbour's hvtp meets it there). Boxes of one implant closer than its spacing are merged.
+    Raw, for the compactor, each device keeps its own box."""
     W = L.width
     shapes = L.shapes.rects
+    lo, hi = t.band("hvtp") or (0.0, 0.0)
+    if raw:
+        if local_hvtp:
+            shapes["hvtp"] = [(b[0], min(lo, b[1]), b[2], hi) for b in shapes.get("hvtp", [])]
+        return
     half = R("lvtn.2") / 2
     boxes = sorted(shapes.pop("lvtn", []))
     merged = []
@@ -566,19 +663,21 @@ def vt_implants(L: Layout, P: list, N: list, xs: list[float], t: Template, R: Ru
         else:
             merged.append(b)
     shapes["lvtn"] = merged
-    if not local_hvtp:
-        return
-    lo, hi = t.band("hvtp")
     space = R("hvtp.2")
     pieces = []
     for b in sorted(shapes.pop("hvtp", [])):
-        b = (0.0 if b[0] < space else b[0], lo, W if W - b[2] < space else b[2], hi)
+        if local_hvtp:
+            b = (0.0 if b[0] < space else b[0], min(lo, b[1]), W if W - b[2] < space else b[2], hi)
         if pieces and b[0] - pieces[-1][2] < space - 1e-9:
-            pieces[-1] = (pieces[-1][0], lo, max(pieces[-1][2], b[2]), hi)
+            a = pieces[-1]
+            pieces[-1] = (a[0], min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
         else:
             pieces.append(b)
+    shapes["hvtp"] = pieces
+    if not local_hvtp:
+        return
     strip = t.band("hvtp_strip")
-    shapes["hvtp"] = pieces + [(0.0, strip[0], W, strip[1])]
+    shapes["hvtp"].append((0.0, strip[0], W, strip[1]))
 
     # rules the pieces must keep: hvtp.4 to the gate of a P device without hvtp, lvtn.9 to lvtn
     for i in range(1, len(P), 2):
@@ -599,8 +698,9 @@ def vt_implants(L: Layout, P: list, N: list, xs: list[float], t: Template, R: Ru
                 raise AltrowError(f"{L.cell}: lvtn at x {a[0]:g} to {a[2]:g} within lvtn.9 of hvtp (implants)")
 
 
-def hv_tip_implant(L: Layout, t: Template, R: RuleTable) -> None:
-    """hv: the n+ tip implant round each N diffusion, joined where closer than hvntm.2."""
+def hv_tip_implant(L: Layout, t: Template, R: RuleTable, raw: bool = False) -> None:
+    """hv: the n+ tip implant round each N diffusion, joined where closer than hvntm.2 (raw, for
+    the compactor, one box each)."""
     nb = t.band("ndiff")
     boxes = []
     for r in L.shapes.rects["diff"]:
@@ -610,7 +710,7 @@ def hv_tip_implant(L: Layout, t: Template, R: RuleTable) -> None:
     boxes.sort()
     merged = []
     for b in boxes:
-        if merged and b[0] - merged[-1][2] < R("hvntm.2"):
+        if merged and b[0] - merged[-1][2] < R("hvntm.2") and not raw:
             a = merged[-1]
             merged[-1] = [a[0], min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
         else:
@@ -619,11 +719,27 @@ def hv_tip_implant(L: Layout, t: Template, R: RuleTable) -> None:
         L.shapes.add("hvntm", *b)
 
 
+def compact_plain(cell: Cell, L: Layout, xs: list[float], pinned: dict, t: Template, R: RuleTable):
+    """The compactor on a cell without devices: its bound and width, never under its own sites."""
+    try:
+        result = compact(compaction_graph(L, xs, t, R), len(xs), pinned, t.site)
+    except AltrowError as e:
+        raise AltrowError(f"{cell.name}: {e} (compactor)") from None
+    sites = int(cell.extra.get("sites", 1))
+    result.width = max(result.width, snap(sites * t.site))
+    return result
+
+
 def build_layout(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> Layout:
     if cell.kind == "tap":
-        L = build_tap(cell, t, R)
+        loose = build_tap(cell, t, R)
+        x = t.track_x("li1", 0)
+        result = compact_plain(cell, loose, [x], {0: tuple(t["tracks.met2"]["x"])}, t, R)
+        L = build_tap(cell, t, R, result.xs[0], result.width)
+        L.loose_width, L.compaction = loose.width, result
     elif cell.kind == "fill":
         L = build_fill(cell, t, R)
+        L.loose_width, L.compaction = L.width, compact_plain(cell, L, [], {}, t, R)
     else:
         L = build_logic(cell, sized, t, R)
     # pin shapes: the metal of each signal or KAPWR pin's net

@@ -14,7 +14,10 @@ Rect = tuple[float, float, float, float]
 
 
 def snap(v: float, grid: float = 0.005) -> float:
-    return round(round(v / grid) * grid, 4)
+    """Round to the grid; an x that hangs on a column keeps its anchor (the compactor's Pos)."""
+    out = round(round(v / grid) * grid, 4)
+    anchor = getattr(v, "anchor", None)
+    return type(v)(out, anchor) if anchor is not None else out
 
 
 def snap_up(v: float, grid: float = 0.005) -> float:

@@ -18,6 +18,8 @@ class Rule:
     layers: tuple[str, ...]
     value: float
     source: str
+    uncovered: bool = False     # holds only against second-layer shapes that the first layer does not cover
+    within: bool = False        # a spacing of two layers that holds within each layer too
 
 
 @dataclass(frozen=True)
@@ -52,6 +54,9 @@ def load_rules(path: str | Path) -> RuleTable:
     for key in ("kit", "grid", "layers", "rule"):
         if key not in data:
             raise AltrowError(f"rule table {path}: missing key '{key}'")
+    derived = data.get("derived", {})
+    if not isinstance(derived, dict) or not all(isinstance(v, list) and len(v) == 2 for v in derived.values()):
+        raise AltrowError(f"rule table {path}: 'derived' is not a table of [layer, layer] pairs")
     layers = {}
     for name, gds in data["layers"].items():
         if not (isinstance(gds, list) and len(gds) == 2 and all(isinstance(v, int) for v in gds)):
@@ -67,9 +72,13 @@ def load_rules(path: str | Path) -> RuleTable:
         if not isinstance(row["value"], (int, float)) or isinstance(row["value"], bool) or row["value"] < 0:
             raise AltrowError(f"rule table {path}: rule '{name}' value is not a length")
         for layer in row["layers"]:
-            if layer != "*" and layer not in layers:
+            if layer != "*" and layer not in layers and layer not in derived:
                 raise AltrowError(f"rule table {path}: rule '{name}' names unknown layer '{layer}'")
-        rules[name] = Rule(name, row["kind"], tuple(row["layers"]), float(row["value"]), row["source"])
+        for key in ("uncovered", "within"):
+            if not isinstance(row.get(key, False), bool):
+                raise AltrowError(f"rule table {path}: rule '{name}' key '{key}' is not true or false")
+        rules[name] = Rule(name, row["kind"], tuple(row["layers"]), float(row["value"]), row["source"],
+                           row.get("uncovered", False), row.get("within", False))
     return RuleTable(data["kit"], float(data["grid"]), layers, rules)
 
 
