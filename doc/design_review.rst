@@ -127,12 +127,14 @@ First round
        vertical gap is below the rule and puts the worst neighbour's edge strips beyond both
        boundaries.
      - ``test_bands_keep_rules_between_rows`` and ``test_tap_bands_keep_rules`` hold the bands of
-       each template to the rule table. Low-Vt and hvt gates in neighbouring columns are set
-       lvtn.4b + lvtn.9 + hvtp.3 apart (``test_low_vt_gate_stands_clear_of_an_hvt_gate``). The drc
-       items of the five drawn cells, and the abutment item of their rows, pass in both sign-off
-       runs. An lvt N finger under hvtp still does not fit, which is kept as the listed miss
-       ``altrow:miss:test_src_holds_a_least_lvt_n_finger_under_hvtp`` (see S6). The compactor is
-       held by ``altrow:brief:part4-compactor``.
+       each template to the rule table, and ``test_src_holds_a_least_lvt_n_finger_under_hvtp``
+       the lvt band under hvtp (see S6). The compactor (Part 4) keeps every pair whose vertical
+       gap is under the rule, and the neighbour's strips at both sides
+       (``test_li1_vertical_gap_limit``, ``test_diagonal_pair_keeps_the_whole_rule``,
+       ``test_neighbour_strip_keeps_diff_off_the_sides``); a low-Vt gate keeps 0.74 from an hvt
+       gate on the square measure (``test_low_vt_gate_stands_clear_of_an_hvt_gate``). The drc
+       items of the six drawn cells and the abutment item pass in both sign-off runs made on the
+       sources of commit 2dd4292 (*The x-compactor*, Sign-off).
    * - R10
      - An src N device of W 0.74 in the 0.65 um band folds into 2 x 0.37, below the least W of
        every model bin (0.42). ngspice finds no model and the cell cannot be characterised.
@@ -262,12 +264,13 @@ Second round and the first build
      - hvtp only over hvt P devices and lvtn only over lvt N devices. Each implant region that
        reaches a horizontal cell edge is a full-width strip or keeps half its spacing from the
        edge.
-     - In src a cell with a pfet_01v8 now draws hvtp only over its hvt P devices, up to a
-       full-width strip at the top edge, and lvt N fingers stand only under P columns without
-       hvtp, with lvtn kept 0.19 from the VGND edge (``test_low_vt_gate_stands_clear_of_an_hvt_gate``,
-       ``test_src_fingers_just_past_the_mixed_vt_bands``, and the drc and abutment items of
-       altr_dfxtp_wpms_1 in src). An lvt N finger under hvtp still does not fit, which stays the
-       listed miss ``altrow:miss:test_src_holds_a_least_lvt_n_finger_under_hvtp``.
+     - In src a cell with a pfet_01v8 draws hvtp only over its hvt P devices, up to a full-width
+       strip at the top edge, and lvtn only over its lvt N devices. The lvt N band is now 0.37 to
+       0.79 and the hvtp band starts at 1.35, with hvt P fingers that fit at 1.53, so a least lvt
+       N finger fits under hvtp (``test_src_holds_a_least_lvt_n_finger_under_hvtp``, no longer a
+       listed miss; ``test_src_fingers_just_past_the_mixed_vt_bands``). The drc and abutment
+       items of both WPMS flops in src pass in the sign-off run made on the sources of commit
+       2dd4292.
    * - S7
      - The bleeder was typed by the gated-path rule and became lvt. It leaks more and is no gated
        logic.
@@ -439,9 +442,10 @@ Drawing altr_srdfxtp_wpms_1 and its retention bench found eight more.
        second free track lies beside another net's via pad in the neighbouring contact column.
        Keeping that point for D leaves the six-track channel no route.
      - medium
-     - None yet. The placer and router need more slack in src (Part 4 and a router that takes
-       pin landings into account).
-     - Held by ``altrow:miss:test_every_signal_pin_has_two_access_points[src-altr_srdfxtp_wpms_1]``.
+     - The compactor draws each pin's two landings and keeps m1.2 from them to every other
+       net's met1, which moved that via pad clear.
+     - ``test_every_signal_pin_has_two_access_points[src-altr_srdfxtp_wpms_1]``, no longer a
+       listed miss since commit 2dd4292.
    * - W6
      - The fault ``master_port_open`` does not route in src. Every variant of the patch tried
        leaves the channel one track short, so the build stops and the fault is no catch.
@@ -470,6 +474,61 @@ Drawing altr_srdfxtp_wpms_1 and its retention bench found eight more.
      - ``test_gate_keeps_poly4_from_a_wider_neighbours_diffusion`` (both orders, just within
        and just past one site), and the drc item of altr_dfxtp_wpms_1 in the src sign-off run at
        commit e08c59e.
+
+Building the compactor
+----------------------
+
+Compacting the six drawn cells in both templates showed more. Each case is mended in commit
+2dd4292 unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - difftap.3 is one row for diffusion to diffusion, tap to tap and diffusion to tap, written
+       with the layers diff and tap. Read as a rule between two layers it held only diffusion to
+       tap, and two diffusions of altr_srdfxtp_wpms_1 in src came out 0.26 apart (drc), as did
+       the diffusions of two src cells side by side (abutment).
+     - high
+     - A spacing row may say ``within = true``: it then holds within each of its layers too.
+     - ``test_neighbour_strip_keeps_diff_off_the_sides[difftap.3]``,
+       ``test_two_diff_shapes_keep_difftap3``, and the drc and abutment items in src.
+   * - C2
+     - In hv a diffusion compacted to half of hvdifftap.15a (0.15) from the side stood 0.305 from
+       altr_tap_1's p+ tap beside it, under hvdifftap.15b (0.37), which Magic checks.
+     - high
+     - hv's neighbour keeps diffusion 0.215 from a side, and altr_tap_1's tap is a neighbour
+       strip of its own in both templates.
+     - The drc items (each cell between taps) and the abutment item in hv.
+   * - C3
+     - hvntm round a diffusion near a side crossed the side, and met a neighbour's hvntm that
+       stood further in at under hvntm.2 (0.70). The loose cells never came that close.
+     - high
+     - hvntm is a neighbour strip 0.35 from each side (half of hvntm.2), and each device's own
+       hvntm box is in the graph.
+     - The abutment item in hv.
+   * - C4
+     - With one diffusion shape per device, poly.4 saw the side of a narrower device's diffusion
+       across a shared contact, which lies inside the wider device's diffusion and is no edge.
+       That only cost width.
+     - low
+     - A shape's side that lies inside another shape of its layer, over the height the rule
+       reaches, is not constrained.
+     - ``test_inner_edge_of_a_merged_diffusion_keeps_no_spacing`` (just inside and just out).
+   * - C5
+     - Pins on li1 tracks cost up to a site each where a pin column is on the longest path: five
+       of twelve cell views are within one site of their bound, against a target of 90%.
+     - medium
+     - None yet. The kit reaches a track with a wider li1 pin from an off-track gate; our pin
+       strips are 0.17 wide.
+     - ``altrow:brief:compactor-target`` (the measured share and each miss) and *Compaction
+       table*.
 
 What the first build showed about the plan
 ------------------------------------------

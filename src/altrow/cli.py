@@ -155,9 +155,10 @@ def compaction(root: Path, templates: list[str], out: Path | None) -> int:
             r = L.compaction
             counts = Counter(b for b in r.binding if b not in ("cell side", "column order"))
             rule = ", ".join(f"{name} ({n})" for name, n in counts.most_common(2)) or "-"
+            over = (L.width - r.bound) / t.site
             rows.append((tname, cell.name, round(L.loose_width / t.site), r.bound, round(L.width / t.site),
-                         within_one_site(L.width, r.bound, t.site), rule, L.width * t.height, t.site,
-                         "pins on tracks" if r.pinned and L.width - r.bound > t.site + 1e-9 else ""))
+                         within_one_site(L.width, r.bound, t.site), rule, L.loose_width * t.height,
+                         L.width * t.height, t.site, f"{over:.2f} over, pins on tracks" if r.pinned else f"{over:.2f} over"))
     kit = kit_areas(Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
                     / "lef" / "sky130_fd_sc_hd.lef", sorted(KIT_NEAREST.values()))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
@@ -169,16 +170,17 @@ def compaction(root: Path, templates: list[str], out: Path | None) -> int:
              "pins are put on tracks and the width is rounded up to whole sites.", "",
              "| template | cell | sites before | bound (um) | bound (sites) | sites after | within one site | rules binding most of the bound's path | area after (um2) |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for tn, name, before, bound, after, ok, rule, area, site, why in rows:
+    for tn, name, before, bound, after, ok, rule, _, area, site, why in rows:
         lines.append(f"| {tn} | {name} | {before} | {bound:.3f} | {bound / site:.2f} | {after} | "
                      f"{'yes' if ok else 'no, ' + why} | {rule} | {area:.2f} |")
     hits = sum(1 for row in rows if row[5])
     lines += ["", f"Within one site of the bound: {hits} of {len(rows)} cells ({100 * hits / len(rows):.0f}%).", "",
-              "| src cell | area (um2) | kit's nearest cell | its area (um2) | ratio |", "|---|---|---|---|---|"]
-    for tn, name, *_, area, site, why in rows:
+              "| src cell | area before (um2) | area after (um2) | kit's nearest cell | its area (um2) | after over the kit's |",
+              "|---|---|---|---|---|---|"]
+    for tn, name, *_, loose_area, area, site, why in rows:
         if tn == "src" and name in KIT_NEAREST:
             k = KIT_NEAREST[name]
-            lines.append(f"| {name} | {area:.2f} | {k} | {kit[k]:.2f} | {area / kit[k]:.2f} |")
+            lines.append(f"| {name} | {loose_area:.2f} | {area:.2f} | {k} | {kit[k]:.2f} | {area / kit[k]:.2f} |")
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if out:

@@ -12,6 +12,10 @@ builds it for two row templates: `src` (1.8 V, site `unithd`, abuts sky130_fd_sc
 
 `make build TEMPLATES=hv` builds one template's views only.
 
+Every cell is drawn on a loose site grid, routed, and then compacted in x (Part 4, *The
+x-compactor* in `doc/compactor.md`). `python -m altrow.cli compaction --out doc/compaction-table.md`
+renews the table of each cell's width before and after compaction against its bound.
+
 `make lef` renews the committed LEF views (`lef/<template>/`) from the last build. The views
 built today are GDS, CDL, .mag and LEF. Verilog, Liberty and the datasheets are not written yet
 and stand as open items in `signoff/pending`.
@@ -32,7 +36,7 @@ and stand as open items in `signoff/pending`.
     templates/    src.toml, hv.toml: every number the layout depends on, each with its reason
     rules/        sky130A.toml: the kit's rules by name, with the document section each was read from
     src/altrow/   source, retarget (map and fold), primitives (Part 1), place (Part 2), route (Part 3),
-                  layout, views, cli
+                  compact (Part 4), layout, views, cli
     benches/      ngspice decks that signoff runs, and *_hand.sp decks, second simulations run outside signoff
     signoff/      configurations, the locked limits, pending
     lef/          committed LEF views per template (generated; `make lef`)
