@@ -52,8 +52,9 @@ gate-to-gate rule.
 
 ## Results
 
-The widths below come from `python -m altrow.cli compaction` at commit 2dd4292, which also writes
-the full table (*Compaction table*, `doc/compaction-table.md`). Sites are 0.46 um in src and
+The widths below come from `python -m altrow.cli compaction`, run at commit 2dd4292 and again at
+774808a with the same layout sources. The second run wrote the full table (*Compaction table*,
+`doc/compaction-table.md`). Sites are 0.46 um in src and
 0.48 um in hv.
 
 | cell | src before | src bound | src after | hv before | hv bound | hv after |
