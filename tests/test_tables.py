@@ -71,6 +71,19 @@ def test_rule_missing_field_is_named(tmp_path, field):
         load_rules(p)
 
 
+@pytest.mark.parametrize("old,new,says", [
+    ("within = true\nvalue", 'within = "yes"\nvalue', "rule 'difftap.3' key 'within'"),
+    ('gate = ["poly", "diff"]', 'gate = "poly and diff"', "'derived'"),
+    ('layers = ["licon", "gate"]', 'layers = ["licon", "gates"]', "rule 'licon.11' names unknown layer 'gates'")])
+def test_rule_garbled_compactor_key_fails(tmp_path, old, new, says):
+    text = (ROOT / "rules" / "sky130A.toml").read_text()
+    assert old in text
+    p = tmp_path / "sky130A.toml"
+    p.write_text(text.replace(old, new, 1))
+    with pytest.raises(AltrowError, match=re.escape(says)):
+        load_rules(p)
+
+
 def test_rule_garbled_value_fails(tmp_path):
     text = (ROOT / "rules" / "sky130A.toml").read_text()
     p = tmp_path / "sky130A.toml"
