@@ -245,3 +245,14 @@ def test_compacted_cell_meets_the_graph_drawn_from_it(built, rules, tn, name):
     at = {LEFT: 0, RIGHT: nm(L.width)} | {i: nm(x) for i, x in enumerate(xs)}
     broken = [(u, v, w, r) for (u, v), (w, r) in g.edges.items() if at[v] - at[u] < w]
     assert not broken
+
+
+def test_kit_areas_match_the_kit_sizes():
+    # sky130_fd_sc_hd: lpflow_clkbufkapwr_2 is 4 sites (1.84 x 2.72), dfxtp_1 16 sites (7.36 x 2.72)
+    import os
+    from pathlib import Path
+    from altrow.cli import KIT_NEAREST, kit_areas
+    lef = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    areas = kit_areas(lef, sorted(KIT_NEAREST.values()))
+    assert areas["sky130_fd_sc_hd__lpflow_clkbufkapwr_2"] == pytest.approx(1.84 * 2.72, abs=1e-6)
+    assert areas["sky130_fd_sc_hd__dfxtp_1"] == pytest.approx(7.36 * 2.72, abs=1e-6)
