@@ -3,6 +3,7 @@
 **Chosen** (cells/altr_hdrsw_4.py, src terms): PSW pfet_01v8_hvt W 7.84 L 0.15 (8 x 0.98); NBL nfet_01v8 W 0.42 L 0.5.
 Built: src PSW 8 x 0.98/0.15, NBL 0.42/0.5; hv PSW 16 x 1.63/0.5 pfet_g5v0d10v5, NBL 0.42/0.5 nfet_g5v0d10v5.
 The cell grows to 8.74 um wide in src (was 5.06) and 16.80 um in hv (was 9.12: 35 of the 40 sites of a column pitch).
+Since commit 2dd4292 the compactor draws it 5.52 um wide in src (12 sites) and 13.92 um in hv (29 sites).
 
 **The drop target is not met in either template, and no PSW that builds meets it.** Fingers are capped at 16
 (`[limits] max_fingers`) and hv's P band holds 1.735 um, so hv takes at most 27.76 um at L 0.5: source W/L <= 55.5,

@@ -65,6 +65,9 @@ finger and the hv cell is 27.36 um wide.
 | src | 22.54 um | 49 | 20.70 um, 45 sites |
 | hv | 27.36 um | 57 | 24.48 um, 51 sites |
 
+These are the widths before the compactor. Since commit 2dd4292 the retention flop is 46 sites in
+src (21.16 um) and 49 in hv (23.52 um), and the reference flop 35 and 44 (*The x-compactor*).
+
 ## The retention bench
 
 `benches/retention_wpms.sp` uses library cells only: one altr_hdrsw_4 makes VVDD from KAPWR, one
