@@ -256,3 +256,14 @@ def test_kit_areas_match_the_kit_sizes():
     areas = kit_areas(lef, sorted(KIT_NEAREST.values()))
     assert areas["sky130_fd_sc_hd__lpflow_clkbufkapwr_2"] == pytest.approx(1.84 * 2.72, abs=1e-6)
     assert areas["sky130_fd_sc_hd__dfxtp_1"] == pytest.approx(7.36 * 2.72, abs=1e-6)
+
+
+@pytest.mark.parametrize("row", [["diff", 0.135, 0.0], ["diff", "0.135", 0.0, 2.72], [0.135, "diff", 0.0, 2.72]])
+def test_garbled_neighbour_row_fails_with_its_template(row):
+    from altrow.layout import neighbour_strips
+    from altrow.template import Template, load_template
+    t = load_template(ROOT / "templates" / "src.toml")
+    data = dict(t.data)
+    data["compactor"] = dict(data["compactor"], neighbour=[row])
+    with pytest.raises(AltrowError, match="template src: compactor.neighbour row"):
+        neighbour_strips(Template(t.path, data))

@@ -218,10 +218,10 @@ PLACEMENTS_TRIED = 12      # placements of the least width and breaks routed bef
 
 
 def build_logic(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> Layout:
-    """Place, then draw and route. Where the router runs out of tracks, route the next placement of
-    the same width and breaks, least dense first, up to PLACEMENTS_TRIED of them; where none
-    routes, widen the first by an empty column near the densest one and try again, up to the
-    template's count."""
+    """Place and route on the loose site grid, then compact (Part 4). Where the router runs out
+    of tracks, route the next placement of the same width and breaks, least dense first, up to
+    PLACEMENTS_TRIED of them; where none routes, widen the first by an empty column near the
+    densest one and try again, up to the template's count."""
     loose = route_loose(cell, sized, t, R)
     return compact_logic(cell, sized, *loose, t, R)
 
