@@ -190,6 +190,15 @@ def test_uncovered_rule_skips_a_covered_gate(uncovered):
     assert g.edges[(1, 2)] == (780, "hvtp.4")
 
 
+@pytest.mark.parametrize("uncovered", [True, False])
+def test_neighbour_hvtp_skips_a_covered_gate(uncovered):
+    # a gate 100 nm from the left side under its own hvtp, beside the neighbour's hvtp strip
+    shapes = [box("hvtp", 0, 0, 400), box("gate", 0, 100, 250, 100, 400)]
+    strips = [Strip("hvtp", 0, 0, 500)]
+    g = constraint_graph(shapes, [rule("hvtp.4", ["hvtp", "gate"], 0.18, uncovered)], strips, 1)
+    assert (g.edges[(LEFT, 0)] == (80, "hvtp.4")) is not uncovered
+
+
 # built cells
 
 @pytest.mark.parametrize("tn, name", LOGIC)

@@ -41,9 +41,6 @@ class Pos(float):
             return float(self) - float(other)
         return Pos(float(self) - other, self.anchor)
 
-    def __reduce__(self):
-        return (Pos, (float(self), self.anchor))
-
 
 def anchor_of(x: float, loose: dict) -> tuple[object, int]:
     """(anchor, offset in nm) of an x coordinate; a plain number hangs on the left side."""
@@ -187,14 +184,13 @@ def spacing(g: Graph, rule: Rule, by_layer: dict, merged: tuple = ()) -> None:
 def _spacing(g: Graph, rule: Rule, by_layer: dict, la: str, lb: str) -> None:
     v = nm(rule.value)
     first, second = by_layer.get(la, []), by_layer.get(lb, [])
-    uncovered = getattr(rule, "uncovered", False)
     for i, a in enumerate(first):
         for j, b in enumerate(second):
             if la == lb and j <= i:
                 continue
             if _overlap(a, b) or _ygap(a, b) >= v or _rigid(a, b):
                 continue
-            if uncovered and _covered(b, first):
+            if rule.uncovered and _covered(b, first):
                 continue
             if a.x1 <= b.x0:
                 if not (_inner(b, "left", a, v, second) or _inner(a, "right", b, v, first)):
@@ -255,8 +251,9 @@ def neighbours(g: Graph, rules: list[Rule], by_layer: dict, strips: list[Strip])
             if rule.within:
                 others.add(strip.layer)
             v = nm(rule.value)
+            cover = by_layer.get(strip.layer, []) if rule.uncovered and rule.layers[0] == strip.layer else []
             for s in (s for layer in sorted(others) for s in by_layer.get(layer, [])):
-                if max(strip.y0 - s.y1, s.y0 - strip.y1, 0) >= v:
+                if max(strip.y0 - s.y1, s.y0 - strip.y1, 0) >= v or (cover and _covered(s, cover)):
                     continue
                 _edge(g, (LEFT, 0), s.left, v - strip.distance, rule.name)
                 _edge(g, s.right, (RIGHT, 0), v - strip.distance, rule.name)
