@@ -205,7 +205,7 @@ def test_tracks_running_out_name_the_nets(inputs, left_out, rules):
     t = load_template(ROOT / "templates" / "src.toml")
     c = _interleaved_cell(list(inputs))
     check_cell(c)
-    with pytest.raises(AltrowError, match=rf"altr_t: nets {left_out}: need 9 tracks, the channel has 6, after 4 empty columns \(router\)$"):
+    with pytest.raises(AltrowError, match=rf"altr_t: nets {left_out}: need 8 tracks, the channel has 6, after 4 empty columns \(router\)$"):
         build_layout(c, retarget(c, t, 0.005), t, rules)
 
 

@@ -2,17 +2,20 @@
 
     python -m altrow.cli build [--templates src hv] [--cells NAME ...] [--jobs N] [--root DIR]
     python -m altrow.cli compaction [--templates src hv] [--out doc/compaction-table.md]
+    python -m altrow.cli channels --before COMMIT [--templates src hv] [--out doc/channel-table.md]
 
 A bad cell source or template stops that cell or template only, with one line naming what is
 wrong; the command then exits 1. Views go to build/<template>/{gds,cdl,lef,mag}/."""
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
@@ -188,6 +191,101 @@ def compaction(root: Path, templates: list[str], out: Path | None) -> int:
     return 0
 
 
+# Run in a subprocess against a tree's own sources, so that an earlier commit is measured by its
+# own code. It reads only what every version since the channel router has: build_layout, the
+# layout's channel and route, and the router's density.
+FIGURES = r"""
+import json, sys
+from pathlib import Path
+from altrow.layout import build_layout
+from altrow.retarget import retarget
+from altrow.route import density
+from altrow.rules import rules_for_kit
+from altrow.source import check_cell, load_cell
+from altrow.template import load_template
+root = Path(sys.argv[1])
+for tname in sys.argv[2:]:
+    t = load_template(root / "templates" / f"{tname}.toml")
+    R = rules_for_kit(root, t["kit"])
+    for path in sorted((root / "cells").glob("altr_*.py")):
+        cell = load_cell(path)
+        check_cell(cell)
+        L = build_layout(cell, retarget(cell, t, R.grid), t, R)
+        if L.channel is None:
+            continue
+        rt = L.route
+        print(json.dumps({"template": tname, "cell": cell.name, "density": density(L.channel),
+                          "tracks": L.channel.tracks, "used": rt.tracks_used,
+                          "bars": len(getattr(rt, "bars", [])), "met2": len(getattr(rt, "met2", [])),
+                          "sites": round(L.width / t.site)}))
+"""
+FIGURE_KEYS = ("template", "cell", "density", "tracks", "used", "bars", "met2", "sites")
+
+
+def channel_figures(tree: Path, templates: list[str]) -> dict[tuple[str, str], dict]:
+    """Per template and cell of a source tree, measured by that tree's own code: the channel's
+    density, its tracks and those the route uses, li1 bars, met2 pieces, and the width in sites."""
+    if not (tree / "src" / "altrow").is_dir():
+        raise AltrowError(f"channels: {tree} holds no src/altrow")
+    env = dict(os.environ, PYTHONPATH=str(tree / "src"))
+    run = subprocess.run([sys.executable, "-c", FIGURES, str(tree), *templates], cwd=tree, env=env,
+                         capture_output=True, text=True, timeout=600)
+    if run.returncode != 0:
+        last = (run.stderr.strip().splitlines() or ["no message"])[-1]
+        raise AltrowError(f"channels: the figures of {tree} did not build: {last}")
+    return parse_figures(run.stdout, tree)
+
+
+def parse_figures(text: str, tree: Path) -> dict[tuple[str, str], dict]:
+    """The figure lines of one tree, each a JSON object with every key; anything else fails."""
+    out = {}
+    for line in text.splitlines():
+        try:
+            row = json.loads(line)
+        except json.JSONDecodeError:
+            raise AltrowError(f"channels: an unreadable line from {tree}: {line[:80]!r}") from None
+        if not isinstance(row, dict) or set(row) != set(FIGURE_KEYS):
+            raise AltrowError(f"channels: a line from {tree} lacks its figures: {line[:80]!r}")
+        out[(row["template"], row["cell"])] = row
+    if not out:
+        raise AltrowError(f"channels: {tree} gave no figures")
+    return out
+
+
+def channels(root: Path, templates: list[str], before: str, out: Path | None) -> int:
+    """The channel of every drawn cell before and after: density, tracks used, the router's
+    levers and the width in sites, the earlier commit measured by its own sources."""
+    with tempfile.TemporaryDirectory() as tmp:
+        archive = subprocess.run(["git", "archive", before, "src", "cells", "templates", "rules"], cwd=root,
+                                 capture_output=True)
+        if archive.returncode != 0:
+            raise AltrowError(f"channels: git archive {before} failed: {archive.stderr.decode().strip()}")
+        subprocess.run(["tar", "-x", "-C", tmp], input=archive.stdout, check=True)
+        old = channel_figures(Path(tmp), templates)
+    new = channel_figures(root, templates)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "src", "cells", "templates", "rules"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    run = f"`python -m altrow.cli channels --before {before}` at {commit or 'no commit'}" + (" with changes" if dirty else "")
+    lines = [f"<!-- generated by {run.replace('`', '')}; do not edit -->", "# Channel table", "",
+             f"Run: {run}. Before is commit {before}, built by its own sources. Density is the most nets over",
+             "one column, KAPWR included; a net on an li1 bar or a met2 piece still counts there.", "",
+             "| template | cell | tracks | density before | density after | tracks used before | tracks used after "
+             "| li1 bars | met2 pieces | sites before | sites after |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key in sorted(new):
+        a, b = old.get(key), new[key]
+        cells = [str(a[k]) if a else "not drawn" for k in ("density",)] + [str(b["density"])]
+        cells += [str(a["used"]) if a else "not drawn", str(b["used"]), str(b["bars"]), str(b["met2"]),
+                  str(a["sites"]) if a else "not drawn", str(b["sites"])]
+        lines.append(f"| {key[0]} | {key[1]} | {b['tracks']} | " + " | ".join(cells) + " |")
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if out:
+        write_atomic(out, text)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="altrow")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -201,7 +299,18 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--templates", nargs="+", default=["src", "hv"])
     c.add_argument("--root", default=".")
     c.add_argument("--out")
+    h = sub.add_parser("channels")
+    h.add_argument("--templates", nargs="+", default=["src", "hv"])
+    h.add_argument("--root", default=".")
+    h.add_argument("--before", required=True)
+    h.add_argument("--out")
     a = ap.parse_args(argv)
+    if a.cmd == "channels":
+        try:
+            return channels(Path(a.root).resolve(), a.templates, a.before, Path(a.out) if a.out else None)
+        except AltrowError as e:
+            print(f"altrow: {e}", file=sys.stderr)
+            return 1
     if a.cmd == "compaction":
         try:
             return compaction(Path(a.root).resolve(), a.templates, Path(a.out) if a.out else None)

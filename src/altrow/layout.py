@@ -12,7 +12,7 @@ from altrow.compact import LEFT, RIGHT, Pos, Strip, compact, compactor_rules, co
 from altrow.place import placements, widen
 from altrow.primitives import Shapes, contact_row, diff_half_width, fingered_fet, poly_contact, snap, tap, via_stack
 from altrow.retarget import Sized
-from altrow.route import Channel, Route, Terminal, check_route, load, route
+from altrow.route import Channel, Route, Terminal, check_route, load, need, route
 from altrow.rules import RuleTable
 from altrow.source import SUPPLIES, Cell
 from altrow.template import Template
@@ -37,6 +37,8 @@ class Layout:
     compaction: object = None    # the compactor's Result
     plan: object = None
     rows: tuple = ()             # the placement, P and N
+    met2_pieces: list = field(default_factory=list)   # (net, x0, x1) of each met2 piece, its via pads included
+    pin_xs: dict = field(default_factory=dict)        # pin name -> the x of its column (KAPWR: its met2 pin)
 
     def metal(self, net: str, layer: str, r) -> None:
         """A metal shape of a net: drawn, and remembered for pins and obstructions."""
@@ -214,21 +216,23 @@ def build_fill(cell: Cell, t: Template, R: RuleTable) -> Layout:
 
 # ---------------------------------------------------------------- cells with devices
 
-PLACEMENTS_TRIED = 12      # placements of the least width and breaks routed before any is widened
+PLACEMENTS_TRIED = 12      # placements of the least density, width and breaks routed before any is widened
 
 
 def build_logic(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> Layout:
-    """Place and route on the loose site grid, then compact (Part 4). Where the router runs out
-    of tracks, route the next placement of the same width and breaks, least dense first, up to
-    PLACEMENTS_TRIED of them; where none routes, widen the first by an empty column near the
-    densest one and try again, up to the template's count."""
+    """Place and route on the loose site grid, then compact (Part 4). The placements of the least
+    density are routed in the order of the tracks the router will need, then their width, up to
+    PLACEMENTS_TRIED of them; where none routes, the first is widened by an empty column near the
+    densest one and tried again, up to the template's count."""
     loose = route_loose(cell, sized, t, R)
     return compact_logic(cell, sized, *loose, t, R)
 
 
 def route_loose(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> tuple[list, list, Layout]:
     """The first placement that routes, drawn on the loose site grid."""
-    found = placements(cell.name, sized, cell.p_order, cell.n_order)
+    ys = track_ys(t, R)
+    kapwr_track = track_index(ys, t["trunks.kapwr_y"], cell.name, "trunks.kapwr_y")
+    found = by_need(placements(cell.name, sized, cell.p_order, cell.n_order), len(ys), kapwr_track)
     P, N = found[0]
     try:
         return P, N, draw_logic(cell, sized, P, N, t, R)
@@ -285,6 +289,9 @@ def compact_logic(cell: Cell, sized: list[Sized], P: list, N: list, loose: Layou
     except AltrowError as e:
         raise AltrowError(f"{cell.name}: {e} (compactor)") from None
     L = draw_logic(cell, sized, P, N, t, R, plan=loose.plan, xs=result.xs, width=result.width)
+    bad = met2_clearance_errors(L, t)
+    if bad:
+        raise AltrowError(f"{cell.name}: {bad[0]}; the met2 lever has failed for the cell (router)")
     L.rows = (P, N)
     L.loose_width = loose.width
     L.compaction = result
@@ -370,11 +377,7 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
             strap[(i, pol)] = li
 
     # gate columns: a poly contact in the channel; neighbouring gate columns of one net share a poly bar
-    gate_net = {}
-    for i in range(1, len(P), 2):
-        nets = {tk.net for tk in (P[i], N[i]) if tk and tk.dev}
-        if nets:
-            (gate_net[i],) = nets
+    gate_net, groups, gate_terminal = gate_groups(P, N)
     lmax = {i: max(tk.dev.l for tk in (P[i], N[i]) if tk and tk.dev) for i in gate_net}
     pads = {}
     for i, net in gate_net.items():
@@ -382,17 +385,10 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
         L.shapes.merge(sh)
         pads[i] = li
         L.metal(net, "li1", li)
-    groups: list[list[int]] = []
-    for i in sorted(gate_net):
-        if groups and groups[-1][-1] == i - 2 and gate_net[groups[-1][-1]] == gate_net[i]:
-            groups[-1].append(i)
-        else:
-            groups.append([i])
     for g in groups:
         if len(g) > 1:
             px = lic / 2 + R("licon.8a")
             L.shapes.add("poly", xs[g[0]] - px, pad_y[0], xs[g[-1]] + px, pad_y[1])
-    gate_terminal = {g[len(g) // 2]: gate_net[g[0]] for g in groups}
 
     # supplies to their rails, and one net's P and N columns straight through the channel
     lw = t["rails.li_width"]
@@ -425,7 +421,7 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
     if plan is None:
         plan = plan_route(cell, P, N, strap, gate_terminal, groups, gate_net, signal_pins, ys, xs, t, R)
     ch, rt, pin_cols, access = plan.channel, plan.route, plan.pin_cols, plan.access
-    draw_route(L, ch, rt, xs, ys, strap, pads, R)
+    draw_route(L, ch, rt, xs, ys, strap, pads, t, R)
 
     # KAPWR: the via stack to the met2 pin at the KAPWR column nearest the middle; the router has
     # already joined the columns on KAPWR's own track, unless there is only one
@@ -451,6 +447,11 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
                 L.metal(p.name, "met1", landing)
     if any(p.name == "KAPWR" for p in cell.ports):
         L.pins["KAPWR"] = {"direction": "inout", "use": "power", "layers": {}}
+    L.pin_xs = {p.name: float(xs[pin_cols[p.name]]) for p in signal_pins}
+    if plan.kapwr is not None:
+        L.pin_xs["KAPWR"] = float(xs[plan.kapwr])
+    if raw and rt.met2:
+        met2_keepout(L, t, R, xs, pin_cols, plan.kapwr)
     L.columns = [{"x": float(xs[i]), "p": (P[i].net if P[i] else None), "n": (N[i].net if N[i] else None),
                   "kind": "C" if i % 2 == 0 else "G"} for i in range(len(P))]
     L.route = rt
@@ -462,12 +463,38 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
 def plan_route(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, groups: list, gate_net: dict,
                signal_pins: list, ys: list[float], xs: list[float], t: Template, R: RuleTable) -> Plan:
     """Route the channel; a pin's access tracks are blocked for other nets only where the route
-    left it fewer than two."""
+    left it fewer than two. KAPWR's pin stands at its column nearest the middle; where the template
+    has a met2 level, which keeps clear of that pin, its other columns are tried in turn."""
     pin_cols = {p.name: pin_column(cell, p, P, N, groups, gate_net, strap) for p in signal_pins}
     reach = {p.name: pin_reach(p, pin_cols[p.name], strap, ys, R) for p in signal_pins}
+    kap = [i for i in range(0, len(P), 2) if P[i] and P[i].net == "KAPWR" and (i, "p") in strap]
+    middle = (xs[0] + xs[-1]) / 2
+    kap = sorted(kap, key=lambda i: (abs(xs[i] - middle), xs[i])) or [None]
+    first = None
+    for kapwr in kap if t["trunks.met2_y"] else kap[:1]:
+        clear = sorted(set(pin_cols.values()) | ({kapwr} if kapwr is not None else set()))
+        try:
+            ch, rt, access = route_pins(cell, P, N, strap, gate_terminal, ys, xs, t, R, pin_cols, reach, clear)
+        except RouteShortage as e:
+            first = first or e
+            continue
+        lacking = sorted(n for n, ks in access.items() if len(ks) < 2)
+        if lacking:
+            raise AltrowError(f"{cell.name}: pins {', '.join(lacking)}: fewer than two free met1 tracks (router)")
+        bad = check_route(ch, rt)
+        if bad:
+            raise AltrowError(f"{cell.name}: the route breaks its own rules: {bad[0]} (router)")
+        return Plan(rt, ch, pin_cols, access, kapwr)
+    raise first
+
+
+def route_pins(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, ys: list[float], xs: list[float],
+               t: Template, R: RuleTable, pin_cols: dict, reach: dict, clear: list[int]) -> tuple[Channel, Route, dict]:
+    """The channel routed, then again with the access tracks of each pin that was left fewer than
+    two blocked for other nets."""
     blocks: set[str] = set()
-    for _ in range(len(signal_pins) + 1):
-        ch = build_channel(cell, P, N, strap, gate_terminal, ys, xs, t, R, {n: pin_cols[n] for n in blocks})
+    for _ in range(len(pin_cols) + 1):
+        ch = build_channel(cell, P, N, strap, gate_terminal, ys, xs, t, R, {n: pin_cols[n] for n in blocks}, clear)
         try:
             rt = route(ch)
         except AltrowError as e:
@@ -477,16 +504,7 @@ def plan_route(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, g
         if not short:
             break
         blocks |= set(short)
-    lacking = sorted(n for n, ks in access.items() if len(ks) < 2)
-    if lacking:
-        raise AltrowError(f"{cell.name}: pins {', '.join(lacking)}: fewer than two free met1 tracks (router)")
-    bad = check_route(ch, rt)
-    if bad:
-        raise AltrowError(f"{cell.name}: the route breaks its own rules: {bad[0]} (router)")
-    kap = [i for i in range(0, len(P), 2) if P[i] and P[i].net == "KAPWR" and (i, "p") in strap]
-    middle = (xs[0] + xs[-1]) / 2
-    kapwr = min(kap, key=lambda i: (abs(xs[i] - middle), xs[i])) if kap else None
-    return Plan(rt, ch, pin_cols, access, kapwr)
+    return ch, rt, access
 
 
 def pin_column(cell: Cell, p, P: list, N: list, groups: list, gate_net: dict, strap: dict) -> int:
@@ -505,44 +523,153 @@ def pin_column(cell: Cell, p, P: list, N: list, groups: list, gate_net: dict, st
 
 
 def build_channel(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, ys: list[float],
-                  xs: list[float], t: Template, R: RuleTable, pin_blocks: dict[str, int]) -> Channel:
+                  xs: list[float], t: Template, R: RuleTable, pin_blocks: dict[str, int],
+                  clear: list[int] = ()) -> Channel:
     """The routing problem: a terminal per strap and per poly group, the lowest track each P strap
     may reach and the highest each N strap may, the pins' access points, the free columns, and the
     neighbouring columns too near for two nets' met1 via pads side by side on one track."""
     m = R("ct.1") / 2
     gap = R("li.3")
-    cols = len(P)
-    terminals = []
-    floor = [len(ys) - 1] * cols
-    ceiling = [0] * cols
-    for i in range(0, cols, 2):
+    ch = placement_channel(P, N, gate_terminal, len(ys), track_index(ys, t["trunks.kapwr_y"], cell.name, "trunks.kapwr_y"))
+    floor = [len(ys) - 1] * ch.columns
+    ceiling = [0] * ch.columns
+    for i in range(0, ch.columns, 2):
         ps, ns = strap.get((i, "p")), strap.get((i, "n"))
-        pn = P[i].net if ps else None
-        nn = N[i].net if ns else None
-        if ps and pn not in ("VPWR", "VGND"):
-            terminals.append(Terminal(pn, i, "top"))
-        if ns and nn not in SUPPLIES:
-            terminals.append(Terminal(nn, i, "bottom"))
-        if ps and ns and pn == nn:
+        if ps and ns and P[i].net == N[i].net:
             continue
         if ns:
             floor[i] = max((k for k, y in enumerate(ys) if y - m >= ns[3] + gap - 1e-9), default=-1)
         if ps:
             ceiling[i] = min((k for k, y in enumerate(ys) if y + m <= ps[1] - gap + 1e-9), default=len(ys))
-    for i, net in sorted(gate_terminal.items()):
-        terminals.append(Terminal(net, i, "middle"))
-    fixed = {}
-    if any(tm.net == "KAPWR" for tm in terminals):
-        fixed["KAPWR"] = track_index(ys, t["trunks.kapwr_y"], cell.name, "trunks.kapwr_y")
-    close = close_columns(xs, R)
-    blocked = {}
+    ch.top_floor, ch.bottom_ceiling = floor, ceiling
+    ch.close = close_columns(xs, R)
+    ch.li1_free = li1_free_columns(P, N, strap, t, R)
+    for y2 in t["trunks.met2_y"]:
+        ch.met2_free = met2_columns(P, xs, clear, R, t)
+        ch.met2_track = met2_stack_track(ys, y2)
     for net, col in sorted(pin_blocks.items()):
         for y in t["pins.gate_access_y"]:
-            blocked[(track_index(ys, y, cell.name, "pins.gate_access_y"), col)] = net
-    free = {i for i in range(cols) if not (P[i] and (P[i].dev or (i, "p") in strap))
-            and not (N[i] and (N[i].dev or (i, "n") in strap)) and i not in gate_terminal}
-    return Channel(cols, len(ys), terminals, fixed=fixed, top_floor=floor, bottom_ceiling=ceiling,
-                   blocked=blocked, free=free, sep=2, close=close)
+            ch.blocked[(track_index(ys, y, cell.name, "pins.gate_access_y"), col)] = net
+    return ch
+
+
+def li1_bar_y(t: Template, R: RuleTable) -> tuple[float, float]:
+    """The level of the li1 bars: li.1 wide, li.3 under the li1 strip of the VPWR rail."""
+    top = t.height - t["rails.li_width"] / 2 - R("li.3")
+    return snap(top - R("li.1")), snap(top)
+
+
+def li1_free_columns(P: list, N: list, strap: dict, t: Template, R: RuleTable) -> set[int]:
+    """Columns an li1 bar may cross: gate columns (their poly pads sit low), and diffusion columns
+    whose P strap ends li.3 under the bar's level and runs to no supply. A supply's strap runs to
+    its rail or, for KAPWR, to its own track over the P row."""
+    lo = li1_bar_y(t, R)[0] - R("li.3")
+    free = set()
+    for i in range(len(P)):
+        if i % 2 == 1:
+            free.add(i)
+            continue
+        ps = strap.get((i, "p"))
+        nets = {tk.net for tk, pol in ((P[i], "p"), (N[i], "n")) if tk and (i, pol) in strap}
+        if nets & {"VPWR", "KAPWR"} or (ps is not None and ps[3] > lo + 1e-9):
+            continue
+        free.add(i)
+    return free
+
+
+def met2_columns(P: list, xs: list[float], clear: list[int], R: RuleTable, t: Template) -> set[int]:
+    """The columns a met2 piece may span, its via pads included, keeping the template's clearance
+    in x from each signal pin's column and KAPWR's pin: a block's via1 landing on a pin must not
+    meet it."""
+    half = via_stack(R, 0.0, 0.0, "met2").rects["met2"][0][2]
+    keep = t["trunks.met2_clearance"] + half
+    return {i for i in range(len(P)) if all(abs(xs[i] - xs[c]) >= keep - 1e-9 for c in clear)}
+
+
+def met2_stack_track(ys: list[float], y2: float) -> int:
+    """The met1 track nearest the met2 level, where each end of a met2 piece climbs to it."""
+    return min(range(len(ys)), key=lambda k: (abs(ys[k] - y2), k))
+
+
+def met2_keepout(L: Layout, t: Template, R: RuleTable, xs: list[float], pin_cols: dict[str, int],
+                 kapwr: int | None) -> None:
+    """For the compactor only: at each pin's column, a met2 sliver on the met2 level as wide as the
+    clearance less m2.2, so that m2.2 keeps the met2 pieces the clearance away from the column.
+    KAPWR's sliver runs up into its met2 pin, so the two are one shape."""
+    y2 = t["trunks.met2_y"][0]
+    hw = t["trunks.met2_clearance"] - R("m2.2")
+    thin = R.grid
+    for col in sorted(set(pin_cols.values())):
+        L.shapes.add("met2", xs[col] - hw, y2 - thin, xs[col] + hw, y2 + thin)
+    if kapwr is not None:
+        L.shapes.add("met2", xs[kapwr] - hw, y2 - thin, xs[kapwr] + hw, t["kapwr.pin_y"][0])
+
+
+def met2_clearance_errors(L: Layout, t: Template) -> list[str]:
+    """Each met2 piece against each pin's column in x: the template's clearance holds, or the
+    met2 lever has failed for the cell."""
+    out = []
+    keep = t["trunks.met2_clearance"]
+    for net, x0, x1 in L.met2_pieces:
+        for name, x in L.pin_xs.items():
+            gap = max(x0 - x, x - x1)
+            if gap < keep - 1e-9:
+                out.append(f"the met2 piece of net {net} comes {max(gap, 0.0):.3f} um in x from pin {name}'s "
+                           f"column, under the clearance of {keep:g}")
+    return out
+
+
+def gate_groups(P: list, N: list) -> tuple[dict[int, str], list[list[int]], dict[int, str]]:
+    """Each gate column's net; the groups of neighbouring gate columns on one net, which share a
+    poly bar; and the column of each group's terminal, its middle."""
+    gate_net = {}
+    for i in range(1, len(P), 2):
+        nets = {tk.net for tk in (P[i], N[i]) if tk and tk.dev}
+        if nets:
+            (gate_net[i],) = nets
+    groups: list[list[int]] = []
+    for i in sorted(gate_net):
+        if groups and groups[-1][-1] == i - 2 and gate_net[groups[-1][-1]] == gate_net[i]:
+            groups[-1].append(i)
+        else:
+            groups.append([i])
+    return gate_net, groups, {g[len(g) // 2]: gate_net[g[0]] for g in groups}
+
+
+def placement_channel(P: list, N: list, gate_terminal: dict[int, str], tracks: int, kapwr_track: int) -> Channel:
+    """The channel a placement asks for, from its tokens alone: a terminal per diffusion column
+    (each stands next to a finger and has its contact strap) and per poly group, KAPWR on its own
+    track, and the columns that hold nothing free for doglegs."""
+    cols = len(P)
+    terminals = []
+    for i in range(0, cols, 2):
+        pn = P[i].net if P[i] else None
+        nn = N[i].net if N[i] else None
+        if pn is not None and pn not in ("VPWR", "VGND"):
+            terminals.append(Terminal(pn, i, "top"))
+        if nn is not None and nn not in SUPPLIES:
+            terminals.append(Terminal(nn, i, "bottom"))
+    for i, net in sorted(gate_terminal.items()):
+        terminals.append(Terminal(net, i, "middle"))
+    fixed = {"KAPWR": kapwr_track} if any(tm.net == "KAPWR" for tm in terminals) else {}
+    free = {i for i in range(cols) if not (P[i] and (P[i].dev or P[i].net is not None))
+            and not (N[i] and (N[i].dev or N[i].net is not None)) and i not in gate_terminal}
+    return Channel(cols, tracks, terminals, fixed=fixed, blocked={}, free=free, sep=2)
+
+
+def by_need(found: list[tuple[list, list]], tracks: int, kapwr_track: int) -> list[tuple[list, list]]:
+    """Placements in the order the layout routes them: the least need of the router first, then
+    the least width; equals keep their order."""
+    return sorted(found, key=lambda pn: (placement_need(*pn, tracks, kapwr_track), len(pn[0])))
+
+
+def placement_need(P: list, N: list, tracks: int, kapwr_track: int) -> int:
+    """The tracks the router will need for a placement, known before it routes (a placement whose
+    cycles no dogleg breaks needs more than any channel has)."""
+    try:
+        return need(placement_channel(P, N, gate_groups(P, N)[2], tracks, kapwr_track))
+    except AltrowError:
+        return 1 << 30
 
 
 def close_columns(xs: list[float], R: RuleTable) -> set[int]:
@@ -590,7 +717,7 @@ def densest_column(ch: Channel) -> int:
 
 
 def draw_route(L: Layout, ch: Channel, rt: Route, xs: list[float], ys: list[float], strap: dict,
-               pads: dict, R: RuleTable) -> None:
+               pads: dict, t: Template, R: RuleTable) -> None:
     """Trunks on met1; at each via the terminal's own li1 (strap, poly pad or a jog) runs to the
     track. A dogleg between neighbouring tracks is a met1 bar instead, because two mcons one
     track apart break ct.2; it keeps one mcon only where the net has a terminal in that column."""
@@ -633,6 +760,32 @@ def draw_route(L: Layout, ch: Channel, rt: Route, xs: list[float], ys: list[floa
         if abs(ka - kb) > 1:
             y0, y1 = sorted((ys[ka], ys[kb]))
             L.metal(net, "li1", (xs[c] - m, y0 - m, xs[c] + m, y1 + m))
+    # met2 pieces: at each end every terminal of the net runs its li1 to the stacks' met1 track,
+    # where a via stack climbs to met2; a met2 bar of the least width on the met2 level joins them
+    for net, c0, c1 in rt.met2:
+        y2, yk = t["trunks.met2_y"][0], ys[ch.met2_track]
+        ends = []
+        for c in (c0, c1):
+            for side in sides_at(net, c):
+                li = strap[(c, "p" if side == "top" else "n")] if side != "middle" else pads[c]
+                L.metal(net, "li1", (li[0], min(li[1], yk - m), li[2], max(li[3], yk + m)))
+            vs = via_stack(R, xs[c], yk, "met2")
+            for layer, rs in vs.rects.items():
+                for r in rs:
+                    (L.metal(net, layer, r) if layer in METALS else L.shapes.add(layer, *r))
+            ends.append(vs.rects["met2"][0])
+        w2 = R("m2.1") / 2
+        L.metal(net, "met2", (ends[0][0], y2 - w2, ends[1][2], y2 + w2))
+        L.met2_pieces.append((net, float(ends[0][0]), float(ends[1][2])))
+
+    # li1 bars: the P straps at both ends run up to the bar, which joins them over the columns between
+    if rt.bars:
+        b0, b1 = li1_bar_y(t, R)
+        for net, c0, c1 in rt.bars:
+            left, right = strap[(c0, "p")], strap[(c1, "p")]
+            for li in (left, right):
+                L.metal(net, "li1", (li[0], li[1], li[2], b1))
+            L.metal(net, "li1", (left[0], b0, right[2], b1))
 
 
 def vt_implants(L: Layout, P: list, N: list, xs: list[float], t: Template, R: RuleTable, local_hvtp: bool,

@@ -107,10 +107,10 @@ def place(cell: str, devices: list[Sized], p_order: list[str] | None, n_order: l
 
 def placements(cell: str, devices: list[Sized], p_order: list[str] | None,
                n_order: list[str] | None) -> list[tuple[list, list]]:
-    """The aligned P and N token lists of a cell's placements that tie the best in width and
-    breaks, least dense first (the search's order between equals). Given orders are kept and only
-    the flips are chosen, which gives one placement; without them the columns are paired, ordered
-    and flipped by the search below."""
+    """The aligned P and N token lists of a cell's placements: those that tie the best in density,
+    width and breaks, then those that tie the best in width and breaks, each least dense first.
+    Given orders are kept and only the flips are chosen, which gives one placement; without them
+    the columns are paired, ordered and flipped by the search below."""
     rows = {pol: sorted((d for d in devices if d.polarity == pol), key=lambda d: d.name) for pol in "pn"}
     if (p_order is None) != (n_order is None):
         given, missing = ("p_order", "n_order") if n_order is None else ("n_order", "p_order")
@@ -127,9 +127,18 @@ def placements(cell: str, devices: list[Sized], p_order: list[str] | None,
         if not units[-1]:
             raise AltrowError(f"{cell}: device {(p or n).name}: no flip keeps its supplies clear of the other "
                               f"row (placement)")
-    search = _Search(units, SEARCH_NODES)
-    search.run()
-    return by_density(search.equals())
+    # two searches: for the least density (by units, an estimate) and for the least width; the
+    # layout then takes the least need of the router, computed per placement, and the least width
+    found, seen = [], set()
+    for dense in (True, False):
+        search = _Search(units, SEARCH_NODES, dense)
+        search.run()
+        for P, N in by_density(search.equals()):
+            key = tuple((tk.kind, tk.net, tk.dev.name if tk.dev else None) if tk else None for tk in P + N)
+            if key not in seen:
+                seen.add(key)
+                found.append((P, N))
+    return found
 
 
 def net_density(P: list, N: list) -> int:
@@ -312,12 +321,15 @@ def _step(states: tuple, v: _Variant) -> tuple[int, int, tuple]:
 
 class _Search:
     """Depth-first branch and bound over column orders and flips. A placement is scored by its
-    gaps (the width less the fixed spans), then its breaks, then its labels in order. A branch is
+    density (the most trunk nets over one unit, the channel's need before any vertical
+    constraint), then its gaps (the width less the fixed spans), then its breaks, then its labels
+    in order. A branch is
     cut when its lower bound cannot beat the best placement so far, or when the same columns
     already reached the same row states at no greater score."""
 
-    def __init__(self, units: list[list[_Variant]], budget: int):
+    def __init__(self, units: list[list[_Variant]], budget: int, dense: bool = True):
         self.units = units
+        self.dense = dense
         self.budget = budget
         self.nodes = 0
         self.full = (1 << len(units)) - 1
@@ -327,61 +339,80 @@ class _Search:
         self.found: list[tuple] = []
         self.row_devices = [[next((x for x in u[0].rows[r][1::2] if x is not None), None) for u in units]
                             for r in (0, 1)]
+        self.net_units = _trunk_nets(units)
 
     def run(self) -> tuple:
         # greedy descents first, so a search that runs out of nodes still returns a placement
-        for first in self.children(0, _START):
+        for first in self.children(0, _START, 0):
             if self.best is not None and self.nodes >= self.budget:
                 break
             self.descend(first)
-        self.visit(0, _START, 0, 0, (), ())
-        return self.best[3]
+        self.visit(0, _START, 0, 0, 0, (), ())
+        return self.best[4]
 
-    def children(self, mask: int, states: tuple) -> list[tuple]:
+    def load(self, mask: int, u: int) -> int:
+        """Trunk nets over unit u placed right of mask: its own, and those it leaves open on both
+        sides (none where the search is not for density)."""
+        if not self.dense:
+            return 0
+        after = self.full & ~(mask | 1 << u)
+        return sum(1 for net, bits in self.net_units.items()
+                   if bits >> u & 1 or (bits & mask and bits & after))
+
+    def open_nets(self, mask: int) -> int:
+        """Trunk nets with units both placed and still to come: each crosses the next unit."""
+        if not self.dense:
+            return 0
+        rest = self.full & ~mask
+        return sum(1 for bits in self.net_units.values() if bits & mask and bits & rest)
+
+    def children(self, mask: int, states: tuple, dens: int) -> list[tuple]:
         """Every next column pair, best first; of those reaching the same states only the first."""
         out = []
         for u, variants in enumerate(self.units):
             if not mask >> u & 1:
+                here = max(dens, self.load(mask, u))
                 for v in variants:
                     self.nodes += 1
                     gap, added, after = _step(states, v)
-                    # ranked by the breaks it adds and the least still to come, so that the
-                    # greedy descents already avoid steps that strand an odd net
+                    # ranked by the density it reaches, then the breaks it adds and the least still
+                    # to come, so that the greedy descents already avoid steps that strand an odd net
                     ahead = added + self.bound(mask | 1 << u, after)
-                    out.append((gap, ahead, v.label, added, after, u, v))
-        out.sort(key=lambda c: c[:3])
+                    out.append((here, gap, ahead, v.label, added, after, u, v))
+        out.sort(key=lambda c: c[:4])
         kept, seen = [], set()
-        for gap, _, label, added, after, u, v in out:
+        for here, gap, _, label, added, after, u, v in out:
             if (u, after) not in seen:
                 seen.add((u, after))
-                kept.append((gap, added, after, label, u, v))
+                kept.append((here, gap, added, after, label, u, v))
         return kept
 
     def descend(self, first: tuple) -> None:
         mask, gaps, broken, labels, path = 0, 0, 0, (), ()
         step = first
         for _ in range(len(self.units)):
-            gap, added, states, label, u, v = step
+            dens, gap, added, states, label, u, v = step
             mask |= 1 << u
             gaps, broken = gaps + gap, broken + added
             labels, path = labels + (label,), path + ((v, gap),)
             if mask == self.full:
                 break
-            step = self.children(mask, states)[0]
-        self.offer((gaps, broken, labels), path)
+            step = self.children(mask, states, dens)[0]
+        self.offer((dens, gaps, broken, labels), path)
 
     def offer(self, key: tuple, path: tuple) -> None:
-        if self.best is None or key < self.best[:3]:
+        if self.best is None or key < self.best[:4]:
             self.best = (*key, path)
-        # every complete placement as good in width and breaks is kept for the router's sake
-        if len(self.found) < KEPT and (self.best is None or key[:2] <= self.best[:2]):
+            self.found = [f for f in self.found if f[0][:3] <= key[:3]]
+        # every complete placement as good in density, width and breaks is kept for the router's sake
+        if len(self.found) < KEPT and key[:3] <= self.best[:3]:
             self.found.append((key, path))
 
     def equals(self) -> list[tuple]:
-        """Paths of the placements that tie the best in width and breaks, best labels first."""
-        top = self.best[:2]
-        return [self.best[3]] + [path for key, path in sorted(self.found, key=lambda f: f[0])
-                                 if key[:2] == top and path != self.best[3]]
+        """Paths of the placements that tie the best in density, width and breaks, best labels first."""
+        top = self.best[:3]
+        return [self.best[4]] + [path for key, path in sorted(self.found, key=lambda f: f[0])
+                                 if key[:3] == top and path != self.best[4]]
 
     def bound(self, mask: int, states: tuple) -> int:
         """Breaks still to come: the trails that cover the remaining fingers of each row, less
@@ -401,8 +432,8 @@ class _Search:
             self.trail_memo[key] = _trails(devs)
         return self.trail_memo[key]
 
-    def visit(self, mask: int, states: tuple, gaps: int, broken: int, labels: tuple, path: tuple) -> None:
-        key = (gaps, broken, labels)
+    def visit(self, mask: int, states: tuple, dens: int, gaps: int, broken: int, labels: tuple, path: tuple) -> None:
+        key = (dens, gaps, broken, labels)
         if mask == self.full:
             self.offer(key, path)
             return
@@ -410,16 +441,35 @@ class _Search:
         if seen is not None and seen <= key:
             return
         self.memo[(mask, states)] = key
-        low = (gaps, broken + self.bound(mask, states))
+        low = (max(dens, self.open_nets(mask)), gaps, broken + self.bound(mask, states))
         best = self.best
-        if best is not None and (low > best[:2] or (low == best[:2] and labels > best[2][:len(labels)])):
+        if best is not None and (low > best[:3] or (low == best[:3] and labels > best[3][:len(labels)])):
             return
         if self.nodes >= self.budget:
             return
-        for gap, added, after, label, u, v in self.children(mask, states):
-            self.visit(mask | 1 << u, after, gaps + gap, broken + added, labels + (label,), path + ((v, gap),))
+        for here, gap, added, after, label, u, v in self.children(mask, states, dens):
+            self.visit(mask | 1 << u, after, here, gaps + gap, broken + added, labels + (label,),
+                       path + ((v, gap),))
             if self.nodes >= self.budget:
                 return
+
+
+def _trunk_nets(units: list[list[_Variant]]) -> dict[str, int]:
+    """The nets that the channel carries as trunks (every net but the rails, KAPWR included), each
+    with the units it touches as a bit mask. A net of one unit is kept where it reaches two of
+    that unit's columns."""
+    columns: dict[str, list[tuple[int, int]]] = {}
+    for u, variants in enumerate(units):
+        nets = {}
+        for slots in variants[0].rows:
+            for i, x in enumerate(slots):
+                net = x if i % 2 == 0 else (x.g if x is not None else None)
+                if net is not None and net not in ("VPWR", "VGND"):
+                    nets.setdefault(net, set()).add(i)
+        for net, cols in nets.items():
+            columns.setdefault(net, []).append((u, len(cols)))
+    return {net: sum(1 << u for u, _ in seen) for net, seen in columns.items()
+            if len(seen) > 1 or seen[0][1] > 1}
 
 
 # ---------------------------------------------------------------- tokens

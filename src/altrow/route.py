@@ -10,6 +10,7 @@ SIDES = ("top", "middle", "bottom")
 ABOVE = (("top", "bottom"), ("top", "middle"), ("middle", "bottom"))
 RANKS = ("left", "chain")
 SEARCH_NODES = 100_000
+MET2_PAIRED = 12          # met2 options of which every pair apart is tried, where no one alone routes
 
 
 @dataclass(frozen=True)
@@ -34,6 +35,14 @@ class Channel:
     # columns c whose neighbour c + 1 is too near for two nets' via pads on one track (met1 spacing):
     # there a net's piece that ends in c and another's that starts in c + 1 may not share the track
     close: set[int] = field(default_factory=set)
+    # columns that an li1 bar over the P straps may cross (their straps stay clear of its level):
+    # a net's piece between two of its top terminals may run there instead of on a met1 track
+    li1_free: set[int] = field(default_factory=set)
+    # a met2 level over the channel: the columns a met2 piece may span (clear of the pins), and
+    # the met1 track where each end of a piece has its via stack, which the router treats as a
+    # via of the piece's net
+    met2_free: set[int] = field(default_factory=set)
+    met2_track: int | None = None
 
     def floor(self, column: int) -> int:
         return self.tracks - 1 if self.top_floor is None else self.top_floor[column]
@@ -56,6 +65,8 @@ class Route:
     vias: list[tuple[str, int, int]]
     jogs: list[tuple[str, int, int, int]]
     tracks_used: int
+    bars: list[tuple[str, int, int]] = field(default_factory=list)    # li1 bars: net, left and right column
+    met2: list[tuple[str, int, int]] = field(default_factory=list)    # met2 pieces: net, left and right column
 
 
 @dataclass(frozen=True, order=True)
@@ -107,6 +118,14 @@ def _validate(ch: Channel) -> None:
         if not 0 <= column < ch.columns - 1:
             raise AltrowError(f"channel: close column {column} has no neighbour to its right in the channel's "
                               f"{ch.columns} columns (router)")
+    for column in sorted(ch.met2_free):
+        if not 0 <= column < ch.columns:
+            raise AltrowError(f"channel: met2 column {column} is outside the channel's {ch.columns} columns (router)")
+    if ch.met2_free and not (ch.met2_track is not None and 0 <= ch.met2_track < ch.tracks):
+        raise AltrowError(f"channel: the met2 stacks' track {ch.met2_track} is not one of the channel's {ch.tracks} (router)")
+    for column in sorted(ch.li1_free):
+        if not 0 <= column < ch.columns:
+            raise AltrowError(f"channel: li1-free column {column} is outside the channel's {ch.columns} columns (router)")
     for column, track in sorted(ch.pads.items()):
         if not (0 <= column < ch.columns and 0 <= track < ch.tracks):
             raise AltrowError(f"channel: pad (track {track}, column {column}) is outside the channel (router)")
@@ -284,9 +303,25 @@ def _acyclic(ch: Channel, sides: dict) -> tuple[list[Piece], dict]:
 
 # track assignment
 
-def _allowed(ch: Channel, sides: dict, piece: Piece) -> set[int]:
-    """Tracks a piece may take: floors, ceilings and other nets' pads at its ends, fixed and blocked."""
+def _allowed(ch: Channel, sides: dict, piece: Piece, bars: list[tuple[str, int, int]] = (),
+             met2: list[tuple[str, int, int]] = ()) -> set[int]:
+    """Tracks a piece may take: floors, ceilings and other nets' pads at its ends, fixed and blocked.
+    A via on the top track reaches up to an li1 bar's level, so no piece of another net ends on
+    the top track in a column that a bar crosses. Each end of a met2 piece is a via of its net on
+    the met2 stacks' track: no other net's piece passes there on that track, and no piece ends
+    there a track or less from it (mcons of one net too would break ct.2)."""
+    pad_tracks = set()
+    for net, left, right in met2:
+        k = ch.met2_track
+        for column in (left, right):
+            if net != piece.net and piece.left <= column <= piece.right:
+                pad_tracks.add(k)
+            if column in (piece.left, piece.right):
+                pad_tracks |= {k - 1, k + 1} | ({k} if net != piece.net else set())
     lo, hi = 0, ch.tracks - 1
+    if any(net != piece.net and left < column < right for net, left, right in bars
+           for column in (piece.left, piece.right)):
+        lo = 1
     for column in (piece.left, piece.right):
         own = sides[piece.net].get(column, set())
         padded = any(net != piece.net and "middle" in cols.get(column, ()) for net, cols in sides.items())
@@ -297,7 +332,7 @@ def _allowed(ch: Channel, sides: dict, piece: Piece) -> set[int]:
     if piece.net in ch.fixed:
         lo, hi = max(lo, ch.fixed[piece.net]), min(hi, ch.fixed[piece.net])
     blocked = {t for (t, c), net in ch.blocked.items() if net != piece.net and piece.left <= c <= piece.right}
-    return {t for t in range(lo, hi + 1) if t not in blocked}
+    return {t for t in range(lo, hi + 1) if t not in blocked and t not in pad_tracks}
 
 
 def _below(pieces: list[Piece], edges: dict, sep: int) -> dict[Piece, int]:
@@ -376,58 +411,158 @@ def _via_track(ch: Channel, column: int, kinds: set[str], levels: list[int]) -> 
     return min(levels, key=lambda t: (abs(t - pad), t))
 
 
-def _assemble(ch: Channel, sides: dict, pieces: list[Piece], placed: dict[Piece, int]) -> Route:
+def _assemble(ch: Channel, sides: dict, pieces: list[Piece], placed: dict[Piece, int],
+              bars: list[tuple[str, int, int]]) -> Route:
     segments, vias, jogs = [], [], []
     for net in sorted({piece.net for piece in pieces}):
-        own = [piece for piece in pieces if piece.net == net]
+        own = [piece for piece in pieces if piece.net == net and piece in placed]
 
         # trunks, merged where neighbouring pieces share a track
+        if not own:
+            continue
         start = own[0]
         for before, after in zip(own, own[1:]):
-            if placed[after] != placed[before]:
+            if after.left != before.right:          # an li1 bar between them
+                segments.append((net, placed[before], start.left, before.right))
+                start = after
+            elif placed[after] != placed[before]:
                 segments.append((net, placed[before], start.left, before.right))
                 low, high = sorted((placed[before], placed[after]))
                 jogs.append((net, before.right, low, high))
                 start = after
         segments.append((net, placed[own[-1]], start.left, own[-1].right))
 
-        # a via per terminal column, and one at each end of a jog
+        # a via per terminal column that a trunk reaches, and one at each end of a jog
         points = set()
         for column, kinds in sides[net].items():
             levels = sorted({placed[p] for p in own if column in (p.left, p.right)})
-            points.add((column, _via_track(ch, column, kinds, levels)))
+            if levels:
+                points.add((column, _via_track(ch, column, kinds, levels)))
         for jog_net, column, low, high in jogs:
             if jog_net == net:
                 points |= {(column, low), (column, high)}
         vias += [(net, column, track) for column, track in sorted(points)]
-    return Route(sorted(segments), vias, sorted(jogs), max(placed.values(), default=-1) + 1)
+    return Route(sorted(segments), vias, sorted(jogs), max(placed.values(), default=-1) + 1, sorted(bars))
 
 
-def route(channel: Channel) -> Route:
-    ch = channel
-    _validate(ch)
-    sides = _sides(ch)
-    pieces, edges = _acyclic(ch, sides)
-    allowed = {piece: _allowed(ch, sides, piece) for piece in pieces}
-    # the plain left-edge order first, then the longest constraint chains first, then a bounded
-    # search for the cases the greedy orders miss
+def _load(ch: Channel, pieces: list[Piece]) -> list[int]:
+    """Per column, the nets whose met1 pieces cover it."""
+    nets = defaultdict(set)
+    for piece in pieces:
+        for column in range(piece.left, piece.right + 1):
+            nets[column].add(piece.net)
+    return [len(nets[column]) for column in range(ch.columns)]
+
+
+def _need(ch: Channel, pieces: list[Piece], edges: dict) -> int:
+    return max(max(_load(ch, pieces), default=0), _longest(pieces, edges, ch.sep))
+
+
+def _bars(ch: Channel, sides: dict, pieces: list[Piece]) -> list[tuple[str, int, int]]:
+    """li1 bars: pieces between two top terminals of their net whose inner columns are all free
+    at the bar's level, as many as one level holds (bars of two nets share no column), the earliest ending
+    first. A fixed net's piece may be a bar too: its own track stays its only met1 track."""
+    fits = [p for p in pieces if "top" in sides[p.net].get(p.left, ()) and "top" in sides[p.net].get(p.right, ())
+            and all(c in ch.li1_free for c in range(p.left + 1, p.right))]
+    chosen, end, last = [], -1, None
+    for p in sorted(fits, key=lambda p: (p.right, p.left, p.net)):
+        if p.left > end or (p.left == end and p.net == last):
+            chosen.append((p.net, p.left, p.right))
+            end, last = p.right, p.net
+    return chosen
+
+
+def _without(pieces: list[Piece], edges: dict, bars: list[tuple[str, int, int]]) -> tuple[list[Piece], dict]:
+    gone = {Piece(left, net, right) for net, left, right in bars}
+    kept = [p for p in pieces if p not in gone]
+    return kept, {p: {q: cols for q, cols in edges[p].items() if q not in gone} for p in kept}
+
+
+def _assign(ch: Channel, sides: dict, pieces: list[Piece], edges: dict, bars: list[tuple[str, int, int]],
+            met2: list[tuple[str, int, int]] = ()) -> tuple[dict[Piece, int], list[str]]:
+    """Tracks for the met1 pieces: the plain left-edge order first, then the longest constraint
+    chains first, then a bounded search for the cases the greedy orders miss."""
+    allowed = {piece: _allowed(ch, sides, piece, bars, met2) for piece in pieces}
     for rank in RANKS:
         placed = _left_edge(ch, pieces, edges, allowed, rank)
         missing = sorted({piece.net for piece in pieces if piece not in placed})
         if not missing:
-            break
-    else:
-        found = _search(ch, pieces, edges, allowed)
-        if found is not None:
-            placed, missing = found, []
+            return placed, []
+    found = _search(ch, pieces, edges, allowed)
+    if found is not None:
+        return found, []
+    return placed, missing
+
+
+def _reaches(ch: Channel, sides: dict, net: str, column: int, track: int) -> bool:
+    """Every terminal of the net in the column can run its li1 to the track."""
+    kinds = sides.get(net, {}).get(column, set())
+    return bool(kinds) and ("top" not in kinds or track <= ch.floor(column)) and \
+        ("bottom" not in kinds or track >= ch.ceiling(column))
+
+
+def _met2_options(ch: Channel, sides: dict, pieces: list[Piece]) -> list[Piece]:
+    """Pieces that may run on the met2 level: every column of their span clear of the pins, and
+    at each end every terminal of their net reaches the stacks' track. The densest first, then
+    the shortest. A fixed net keeps its track."""
+    load = _load(ch, pieces)
+    options = []
+    for p in pieces:
+        if p.net in ch.fixed or not all(c in ch.met2_free for c in range(p.left, p.right + 1)):
+            continue
+        if all(_reaches(ch, sides, p.net, c, ch.met2_track) for c in (p.left, p.right)):
+            options.append(p)
+    return sorted(options, key=lambda p: (-max(load[p.left:p.right + 1]), p.right - p.left, p.left, p.net))
+
+
+def need(channel: Channel) -> int:
+    """The tracks a channel needs at least, before any is assigned: its density, or the tracks
+    that its longest vertical constraint chain takes once doglegs have broken the cycles. The
+    li1 bars that fit are capacity where they stand."""
+    _validate(channel)
+    sides = _sides(channel)
+    pieces, edges = _acyclic(channel, sides)
+    bars = _bars(channel, sides, pieces) if channel.li1_free else []
+    return _need(channel, *_without(pieces, edges, bars))
+
+
+def route(channel: Channel) -> Route:
+    """met1 trunks only where they fit; else with every li1 bar that fits, and the rest on met1."""
+    ch = channel
+    _validate(ch)
+    sides = _sides(ch)
+    pieces, edges = _acyclic(ch, sides)
+    bars: list[tuple[str, int, int]] = []
+    placed, missing = _assign(ch, sides, pieces, edges, bars)
+    if missing and ch.li1_free:
+        bars = _bars(ch, sides, pieces)
+        if bars:
+            pieces, edges = _without(pieces, edges, bars)
+            placed, missing = _assign(ch, sides, pieces, edges, bars)
+    met2: list[tuple[str, int, int]] = []
+    if missing and ch.met2_free:
+        # pieces on the met2 level: the first option that lets the rest route, else the first
+        # pair of options apart from each other
+        options = [(p.net, p.left, p.right) for p in _met2_options(ch, sides, pieces)]
+        tries = [[o] for o in options] + [[a, b] for i, a in enumerate(options[:MET2_PAIRED])
+                                         for b in options[i + 1:MET2_PAIRED] if a[2] < b[1] or b[2] < a[1]]
+        for chosen in tries:
+            chosen = sorted(chosen, key=lambda o: o[1])
+            rest, rest_edges = _without(pieces, edges, chosen)
+            found, lacking = _assign(ch, sides, rest, rest_edges, bars, chosen)
+            if not lacking:
+                pieces, edges, placed, missing, met2 = rest, rest_edges, found, [], chosen
+                break
     if missing:
         names = ", ".join(missing)
-        need = max(density(ch), _longest(pieces, edges, ch.sep))
+        need = _need(ch, pieces, edges)
         if need > ch.tracks:
             raise AltrowError(f"nets {names}: need {need} tracks, the channel has {ch.tracks} (router)")
         raise AltrowError(f"nets {names}: no legal track among the channel's {ch.tracks}, "
                           f"though the lower bound is {need} (router)")
-    return _assemble(ch, sides, pieces, placed)
+    rt = _assemble(ch, sides, pieces, placed, bars)
+    rt.met2 = met2
+    return rt
 
 
 # checking a route
@@ -514,6 +649,11 @@ def _li1(ch: Channel, rt: Route, sides: dict) -> dict[int, list[tuple[int, int, 
             spans[column].append((min(a, track), max(a, track), net))
     for net, column, a, b in rt.jogs:
         spans[column].append((min(a, b), max(a, b), net))
+    for net, left, right in rt.met2:
+        for column in (left, right):
+            for kind in sides.get(net, {}).get(column, ()):
+                a = ch.anchor(column, kind)
+                spans[column].append((min(a, ch.met2_track), max(a, ch.met2_track), net))
     return spans
 
 
@@ -592,6 +732,19 @@ def _check_connected(ch: Channel, rt: Route, sides: dict) -> list[str]:
         for node in nodes[1:]:
             _join(parent, node, nodes[0])
 
+    # an li1 bar joins the top terminals at its ends
+    for net, left, right in rt.bars:
+        nodes = [("terminal", net, column, "top") for column in (left, right)
+                 if "top" in sides.get(net, {}).get(column, ())]
+        for node in nodes[1:]:
+            _join(parent, node, nodes[0])
+
+    # a met2 piece joins every terminal of its net in its two end columns
+    for net, left, right in rt.met2:
+        nodes = terminals(net, left) + terminals(net, right)
+        for node in nodes[1:]:
+            _join(parent, node, nodes[0])
+
     # a net in one column is joined by its own li1
     for net, columns in sides.items():
         if len(columns) == 1:
@@ -621,9 +774,55 @@ def _check_connected(ch: Channel, rt: Route, sides: dict) -> list[str]:
     return problems
 
 
+def _check_bars(ch: Channel, rt: Route, sides: dict) -> list[str]:
+    problems = []
+    for net, left, right in rt.bars:
+        for column in (left, right):
+            if "top" not in sides.get(net, {}).get(column, ()):
+                problems.append(f"net {net}: li1 bar ends in column {column}, which holds no top terminal of its own")
+        for column in range(left + 1, right):
+            if column not in ch.li1_free:
+                problems.append(f"net {net}: li1 bar crosses column {column}, whose li1 reaches its level")
+        for other, column, track in _points(rt):
+            if other != net and track == 0 and left < column < right:
+                problems.append(f"net {net}: li1 bar crosses column {column}, where {other} has a via on the top track")
+    ordered = sorted(rt.bars, key=lambda b: (b[1], b[2]))
+    for (net, _, right), (other, left, _) in zip(ordered, ordered[1:]):
+        if left < right or (left == right and net != other):
+            problems.append(f"li1 bars of nets {net} and {other} share column {left}")
+    return problems
+
+
+def _check_met2(ch: Channel, rt: Route, sides: dict) -> list[str]:
+    problems = []
+    k = ch.met2_track
+    ends = set()
+    for net, left, right in rt.met2:
+        for column in range(left, right + 1):
+            if column not in ch.met2_free:
+                problems.append(f"net {net}: met2 piece over column {column}, which is kept clear of the pins")
+        for column in (left, right):
+            if not _reaches(ch, sides, net, column, k):
+                problems.append(f"net {net}: met2 piece ends in column {column}, where its terminals do not reach track {k}")
+            ends.add((net, column))
+    for net, column in sorted(ends):
+        for other, track, c0, c1 in rt.segments:
+            if other != net and track == k and c0 <= column <= c1:
+                problems.append(f"net {other}: met1 on track {track} in column {column}, on the met2 stack of {net}")
+        for other, c, track in _points(rt):
+            if c == column and (abs(track - k) == 1 or (track == k and other != net)):
+                problems.append(f"net {other}: via on track {track} in column {column}, too near the met2 stack of {net}")
+    ordered = sorted(rt.met2, key=lambda b: (b[1], b[2]))
+    for (net, _, right), (other, left, _) in zip(ordered, ordered[1:]):
+        if left <= right:
+            problems.append(f"met2 pieces of nets {net} and {other} share column {left}")
+    return problems
+
+
 def check_route(channel: Channel, route: Route) -> list[str]:
     """Every rule the router keeps, as a list of violations (empty for a legal route)."""
     _validate(channel)
     sides = _sides(channel)
     return (_check_extent(channel, route) + _check_metal(channel, route) + _check_vias(channel, route)
-            + _check_li1(channel, route, sides) + _check_connected(channel, route, sides))
+            + _check_li1(channel, route, sides) + _check_bars(channel, route, sides) + _check_met2(channel, route, sides)
+            + _check_connected(channel, route, sides))

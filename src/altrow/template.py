@@ -20,6 +20,8 @@ REQUIRED = (
     "bands.ptap", "bands.ntap", "bands.pdiff_hvt",
     "edges.end_sites", "compactor.rules", "compactor.neighbour", "compactor.merged",
     "trunks.kapwr_y",
+    "trunks.met2_y",
+    "trunks.met2_clearance",
     "kapwr.layer", "kapwr.pin_width", "kapwr.pin_y",
     "tap.policy", "tap.cell", "tap.max_distance",
     "device_map", "devices", "limits.max_fingers", "limits.route_retries",
