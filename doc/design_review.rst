@@ -46,8 +46,8 @@ First round
      - For altr_srdfxtp_wpms_1, ``spec:retention_wpms_collapse`` and ``spec:retention_wpms_sleep``
        in both sign-off runs (at commit e08c59e VVDD ends the hold under 0.0003% and the flop
        draws at most 0.92 nA), with D held at 0 and at 1. The fault ``master_port_open`` is
-       caught by ``spec:retention_wpms_sleep`` in hv. In src its patched cell does not route, and
-       the escape is held by ``altr_src:faults:master_port_open``. The TGMS flop is held by
+       caught by ``spec:retention_wpms_sleep`` in both templates, in src since commit 4b49627,
+       where its patched cell first routes (*Routing a full src channel*). The TGMS flop is held by
        ``altr_*:drc:altr_srdfxtp_tgms_*`` and the rest of its rows
        (*altr_srdfxtp_wpms_1: retention through a one-second sleep*).
    * - R2
@@ -244,8 +244,8 @@ Second round and the first build
      - ``spec:retention_wpms_sleep`` in both sign-off runs at commit e08c59e (at most 0.92 nA),
        beside a sum of the off devices' currents within 0.2% of the bench on the schematic
        (*altr_srdfxtp_wpms_1: retention through a one-second sleep*). ``master_port_open`` is caught
-       by that row in hv (8.1 to 26.5 uA) and escapes in src, held by
-       ``altr_src:faults:master_port_open``. The TGMS row is held by
+       by that row in hv (8.1 to 26.5 uA) and, since commit 4b49627, in src (up to 8.3 uA). The
+       TGMS row is held by
        ``altr_*:spec:retention_tgms_*``.
    * - S5
      - Rows that share a rail share an n-well. A kit tap in the flipped row joins KAPWR, through
@@ -445,14 +445,16 @@ Drawing altr_srdfxtp_wpms_1 and its retention bench found eight more.
      - The compactor draws each pin's two landings and keeps m1.2 from them to every other
        net's met1, which moved that via pad clear.
      - ``test_every_signal_pin_has_two_access_points[src-altr_srdfxtp_wpms_1]``, no longer a
-       listed miss since commit 2dd4292.
+       listed miss since commit 2dd4292. OpenROAD finds six access points for D on its li1 strip,
+       four on met1 tracks (``block/met2_cost.py``, *Routing a full src channel*).
    * - W6
      - The fault ``master_port_open`` does not route in src. Every variant of the patch tried
        leaves the channel one track short, so the build stops and the fault is no catch.
      - medium
-     - The layout step now routes up to 12 placements of the least width and breaks before it
-       widens one. That was not enough here. The hv fault is caught.
-     - Held by ``altr_src:faults:master_port_open``.
+     - Up to 12 placements of the least width and breaks were not enough. The router's levers
+       of L1 to L4 below make it route, as wide as the unpatched cell.
+     - The fault ``master_port_open`` in the src sign-off run, caught by
+       ``spec:retention_wpms_sleep`` since commit 4b49627.
    * - W7
      - Over a 1 s hold with 5 ms steps the trapezoidal rule rang from point to point (a flop's
        KAPWR current swung between +7.8 and -7.8 uA), and a measure's result kept six digits,
@@ -529,6 +531,63 @@ Compacting the six drawn cells in both templates showed more. Each case is mende
        strips are 0.17 wide.
      - ``altrow:brief:compactor-target`` (the measured share and each miss) and *Compaction
        table*.
+
+Routing a full src channel
+--------------------------
+
+Giving the src channel room for a seventh net found five more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The placer took the least width first and looked at density only between placements of
+       equal width. Every placement of the master_port_open cell it kept needed all six tracks,
+       and the router found no legal assignment in any of them.
+     - medium
+     - A second search for the least density runs beside the one for width. The layout routes
+       the placements in the order of the need the router will have (density with KAPWR, or the
+       longest vertical constraint chain), then width. altr_dfxtp_wpms_1 comes out one site wider
+       in both templates.
+     - ``test_the_lesser_need_is_routed_first_whichever_comes_first`` and
+       ``test_of_equal_need_the_narrower_is_routed_first`` (both orders), and *Channel table*.
+   * - L2
+     - li1 is free only above short P straps. In the master_port_open cell one li1 bar fitted (for
+       KAPWR), and no signal net had two top terminals with free columns between them.
+     - low
+     - None. Bars are kept as the first lever after met1, where they cost nothing. A via on the
+       top track reaches the bar's level, so no other net ends there under a bar.
+     - ``test_seven_nets_route_in_six_tracks_with_an_li1_bar``, the strap li.3 under the bar
+       and one grid nearer, and ``test_no_other_net_ends_on_the_top_track_under_a_bar``.
+   * - L3
+     - A met2 piece's via stack on the met2 level (y 1.15) put a met1 pad over tracks 0.85 and
+       1.19 at both ends, so no piece could end in the dense part of the channel and the cell
+       still did not route.
+     - medium
+     - The stacks stand on the nearest met1 track (1.19), and the router treats each as a via of
+       the piece's net.
+     - ``test_no_other_net_passes_a_met2_stack_on_its_track`` and the drc, lvs, pex and lef items
+       of the patched cell in a ``--only drawn`` run (*Routing a full src channel*).
+   * - L4
+     - With KAPWR's pin in the column nearest the middle, the 0.29 clearance kept the met2 level
+       off the densest columns of the retention flop.
+     - medium
+     - Where the template has a met2 level, KAPWR's pin is tried at each of its columns in turn.
+     - The master_port_open build in src (its pin moves from column 20 to column 8).
+   * - L5
+     - Compaction moves columns closer, so a met2 piece drawn 0.29 from a pin column on the loose
+       grid could end nearer.
+     - medium
+     - The compactor sees a met2 sliver at each pin column and keeps m2.2 from it, and a final
+       check refuses a cell whose piece comes within 0.29.
+     - ``test_a_met2_piece_029_from_a_pin_column_is_kept_and_028_refused`` (both sides) and
+       ``test_met2_columns_keep_the_clearance_and_the_via_pad``.
 
 What the first build showed about the plan
 ------------------------------------------

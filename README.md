@@ -15,6 +15,11 @@ builds it for two row templates: `src` (1.8 V, site `unithd`, abuts sky130_fd_sc
 Every cell is drawn on a loose site grid, routed, and then compacted in x (Part 4, *The
 x-compactor* in `doc/compactor.md`). `python -m altrow.cli compaction --out doc/compaction-table.md`
 renews the table of each cell's width before and after compaction against its bound.
+Where the src channel runs out of met1 tracks, the router also uses li1 bars and met2 pieces
+(*Routing a full src channel*, `doc/router-levers.md`). `python -m altrow.cli channels --before
+COMMIT --out doc/channel-table.md` tabulates each cell's channel against an earlier commit, and
+`python3 block/met2_cost.py LEF RUN_FOLDER SEED` routes a cell among sky130_fd_sc_hd cells in
+OpenROAD and counts what it costs the block.
 
 `make lef` renews the committed LEF views (`lef/<template>/`) from the last build. The views
 built today are GDS, CDL, .mag and LEF. Verilog, Liberty and the datasheets are not written yet
@@ -37,6 +42,7 @@ and stand as open items in `signoff/pending`.
     rules/        sky130A.toml: the kit's rules by name, with the document section each was read from
     src/altrow/   source, retarget (map and fold), primitives (Part 1), place (Part 2), route (Part 3),
                   compact (Part 4), layout, views, cli
+    block/        OpenROAD scripts (met2_cost.py: one cell among kit cells, routed)
     benches/      ngspice decks that signoff runs, and *_hand.sp decks, second simulations run outside signoff
     signoff/      configurations, the locked limits, pending
     lef/          committed LEF views per template (generated; `make lef`)

@@ -74,8 +74,9 @@ signal pins cover one), but with li1 pin shapes wide enough to reach a track fro
 gate, which our 0.17 pin strips cannot.
 
 In src, altr_aobuf_2 went from 11.26 to 10.01 um2 against 5.00 for
-sky130_fd_sc_hd__lpflow_clkbufkapwr_2, and altr_dfxtp_wpms_1 from 56.30 to 43.79 um2 against 20.02
-for sky130_fd_sc_hd__dfxtp_1 (same run). Along the longest paths, li.3 binds most: our diffusion
+sky130_fd_sc_hd__lpflow_clkbufkapwr_2 (same run). altr_dfxtp_wpms_1 went from 56.30 to 43.79 um2
+against 20.02 for sky130_fd_sc_hd__dfxtp_1 in that run, and from 53.80 to 45.04 um2 in the table
+made at 4b49627, where its placement of least channel need is one site wider. Along the longest paths, li.3 binds most: our diffusion
 contact straps are 0.33 wide (li.5 taken sideways), where the kit's are 0.17 with li.5 at the
 ends. Next come poly.4 beside a wider neighbour's diffusion, and m1.2 between the met1 via pads,
 which m1.6 makes 0.36 wide.
@@ -98,4 +99,5 @@ the built ones. The locked rows after extraction:
 The faults are caught as before: router_swaps_nets by lvs, keeper_on_gated_rail by
 retention_wpms_q, bleeder_inverted by retention_wpms_collapse, keeper_on_gated_rail_refused and
 keeper_length_refused by their refusals, and master_port_open by retention_wpms_sleep in hv. In
-src the patched master_port_open cell still does not route, as listed in `signoff/pending`.
+src the patched master_port_open cell did not route then. It does since 4b49627 (*Routing a full
+src channel*).

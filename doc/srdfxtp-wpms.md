@@ -161,22 +161,21 @@ From the same two sign-off runs.
 |---|---|---|---|
 | keeper_on_gated_rail | slave keeper PMOS on VPWR (its ports take the gated type so that the cell still builds) | caught by retention_wpms_q (4 of 6 points under 90%) | caught by retention_wpms_q (Q near 0% at 27 and 125 C) |
 | keeper_on_gated_rail_refused | slave keeper PMOS on VPWR alone | the build refuses it: "on the gated path" | the same |
-| master_port_open | CKM = NOR(CLK, CKS), which is 1 asleep | no catch: the patched cell does not route in src, so the build stops | caught by retention_wpms_sleep (8.1 to 26.5 uA) |
+| master_port_open | CKM = NOR(CLK, CKS), which is 1 asleep | caught by retention_wpms_sleep since 4b49627 (4 of 6 points over 500 nA, up to 8.3 uA at tt, 125 C), before that no catch because the patched cell did not route | caught by retention_wpms_sleep (8.1 to 26.5 uA) |
 | bleeder_inverted | the bleeder gated by !SLEEP through an inverter on KAPWR | caught by retention_wpms_collapse (18% to 77%) | caught by retention_wpms_collapse (at 4 of 6 points) |
 
 With the slave keeper on the gated rail the slave floats through the sleep. At -40 C its charge
 can outlast the hold: in hv at ss, -40 C Q still read 100%, and at tt, -40 C the slave nodes were
 still moving after a hold of 8 s, so that run printed no Q at all.
 
-The src escape of master_port_open stands as `altr_src:faults:master_port_open`. Every patch we
-tried for that fault (CKM = !CLK, the ports on CKB, CKM = NOR(CLK, CKS), CKMN2 on CLK) leaves the
-src channel one track short. In hv the same patch is caught.
+Until 4b49627 the patched master_port_open cell did not route in src, and the fault escaped
+there. Every patch we tried (CKM = !CLK, the ports on CKB, CKM = NOR(CLK, CKS), CKMN2 on CLK) left
+the channel one track short. With the router's levers (*Routing a full src channel*) it builds
+with an li1 bar for KAPWR and a met2 piece for CKM, and it is as wide as the unpatched cell.
 
 ## Open items
 
-- Pin D in src has one met1 landing, not two (listed miss
-  `test_every_signal_pin_has_two_access_points[src-altr_srdfxtp_wpms_1]`). Its second free
-  track lies beside another net's via pad in the neighbouring contact column.
-- The src channel has little slack for this cell. Small changes to its source do not route.
+- The src channel has little slack for this cell. It routes on met1 alone, and the met2 level
+  is the only room left.
 - No Verilog or Liberty yet, so signoff's logic check does not bind the function. The retention
   bench and the write margin are the only runs of this cell.
