@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import random
 import re
 import shutil
@@ -16,7 +17,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = Path(__file__).with_name("met2_cost.tcl")
 ALTROW_LEFS = ROOT / "lef" / "src"
-PLATFORM = Path("/opt/orfs/flow/platforms/sky130hd")
 TOP = "met2_cost_block"
 
 UNDER_TEST = 8
@@ -202,10 +202,18 @@ def parse_log(text: str, under_test: set[str]) -> dict[str, int]:
 
 # run
 
+def platform() -> Path:
+    """The sky130hd platform of OpenROAD-flow-scripts, under $FLOW_HOME."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise MeasureError("FLOW_HOME is not set; it names the flow folder of OpenROAD-flow-scripts")
+    return Path(home) / "platforms" / "sky130hd"
+
+
 def header(lef: Path, macro: str) -> str:
     lefs = " ".join(f"{{{path}}}" for path in [*other_lefs(macro), lef])
     return "\n".join([
-        f"set platform {{{PLATFORM}}}",
+        f"set platform {{{platform()}}}",
         f"set altrow_lefs [list {lefs}]",
         "set netlist block.v",
         f"set top {TOP}",
@@ -221,7 +229,7 @@ def measure(lef: Path, run: Path, seed: int) -> dict[str, int]:
         raise MeasureError(f"run folder {run} is inside the repository")
     if shutil.which("openroad") is None:
         raise MeasureError("openroad is not on PATH")
-    for path in (PLATFORM / "lef" / "sky130_fd_sc_hd.tlef", PLATFORM / "make_tracks.tcl", lef):
+    for path in (platform() / "lef" / "sky130_fd_sc_hd.tlef", platform() / "make_tracks.tcl", lef):
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
 

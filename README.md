@@ -18,7 +18,7 @@ renews the table of each cell's width before and after compaction against its bo
 Where the src channel runs out of met1 tracks, the router also uses li1 bars and met2 pieces
 (*Routing a full src channel*, `doc/router-levers.md`). `python -m altrow.cli channels --before
 COMMIT --out doc/channel-table.md` tabulates each cell's channel against an earlier commit, and
-`python3 block/met2_cost.py LEF RUN_FOLDER SEED` routes a cell among sky130_fd_sc_hd cells in
+`python3 block/met2_cost.py LEF RUN_FOLDER SEED` (with `$FLOW_HOME` set) routes a cell among sky130_fd_sc_hd cells in
 OpenROAD and counts what it costs the block.
 
 `make lef` renews the committed LEF views (`lef/<template>/`) from the last build. The views

@@ -72,7 +72,7 @@ sleep* for the figures).
 `block/met2_cost.py` places 8 copies of a cell among 60 sky130_fd_sc_hd cells (a seeded random
 netlist, 52.9% utilisation), and routes the block in OpenROAD 26Q2 with 16 detailed-routing
 iterations at most. It counts the pins the router could not reach, the violations its checker
-leaves, and the access points of each signal pin of the cell under test. We ran it with seed 1 on
+leaves, and the access points of each signal pin of the cell under test. We ran it at 5d4744c with seed 1 on
 three LEFs of altr_srdfxtp_wpms_1: the committed one, the master_port_open variant with its met2
 piece, and that variant with the three met2 OBS rectangles of the piece deleted (a control, not
 a valid cell, kept outside the project).
