@@ -322,10 +322,10 @@ def _step(states: tuple, v: _Variant) -> tuple[int, int, tuple]:
 class _Search:
     """Depth-first branch and bound over column orders and flips. A placement is scored by its
     density (the most trunk nets over one unit, the channel's need before any vertical
-    constraint), then its gaps (the width less the fixed spans), then its breaks, then its labels
-    in order. A branch is
-    cut when its lower bound cannot beat the best placement so far, or when the same columns
-    already reached the same row states at no greater score."""
+    constraint; zero where the search is only for width), then its gaps (the width less the
+    fixed spans), then its breaks, then its labels in order. A branch is cut when its lower bound
+    cannot beat the best placement so far, or when the same columns already reached the same row
+    states at no greater score."""
 
     def __init__(self, units: list[list[_Variant]], budget: int, dense: bool = True):
         self.units = units

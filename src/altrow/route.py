@@ -527,7 +527,8 @@ def need(channel: Channel) -> int:
 
 
 def route(channel: Channel) -> Route:
-    """met1 trunks only where they fit; else with every li1 bar that fits, and the rest on met1."""
+    """met1 trunks only where they fit; else with every li1 bar that fits and the rest on met1;
+    else also with one met2 piece, or two apart, and the rest on met1."""
     ch = channel
     _validate(ch)
     sides = _sides(ch)
