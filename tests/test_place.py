@@ -1,7 +1,10 @@
 """Placement: Euler orders, given orders, pairing, widening."""
+import dataclasses
+
 import pytest
 
 from altrow import AltrowError
+from altrow.layout import build_layout
 from altrow.place import _supply_ok, breaks, least_breaks, place, widen
 from altrow.retarget import Sized, retarget
 from altrow.source import load_cell
@@ -267,3 +270,12 @@ def test_least_dense_of_equal_placements(reverse, monkeypatch):
     paths = ["spread", "local"][::-1] if reverse else ["spread", "local"]
     monkeypatch.setattr(placer, "_tokens", lambda path: spread if path == "spread" else local)
     assert placer.least_dense(paths) == local
+
+
+def test_the_placer_alone_routes_the_tgms_flop_in_src(rules):
+    """altr_srdfxtp_tgms_1 gives its order in its source. Without it, every placement that the
+    searches keep needs a seventh met1 track in src, where a routable order exists."""
+    cell = load_cell(ROOT / "cells" / "altr_srdfxtp_tgms_1.py")
+    own = dataclasses.replace(cell, p_order=None, n_order=None)
+    t = load_template(ROOT / "templates" / "src.toml")
+    build_layout(own, retarget(own, t, rules.grid), t, rules)

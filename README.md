@@ -43,7 +43,9 @@ and stand as open items in `signoff/pending`.
     src/altrow/   source, retarget (map and fold), primitives (Part 1), place (Part 2), route (Part 3),
                   compact (Part 4), layout, views, cli
     block/        OpenROAD scripts (met2_cost.py: one cell among kit cells, routed)
-    benches/      ngspice decks that signoff runs, and *_hand.sp decks, second simulations run outside signoff
+    benches/      ngspice decks that signoff runs, and *_hand.sp decks, second simulations run outside signoff;
+                  retention_wpms.sp and retention_tgms.sp are written by `python3 benches/retention.py`
+                  from retention.sp.in
     signoff/      configurations, the locked limits, pending
     lef/          committed LEF views per template (generated; `make lef`)
     tests/        pytest; cases/ holds inputs written here, fixtures/ files taken from elsewhere (none yet),
