@@ -47,9 +47,9 @@ First round
        in both sign-off runs (at commit e08c59e VVDD ends the hold under 0.0003% and the flop
        draws at most 0.92 nA), with D held at 0 and at 1. The fault ``master_port_open`` is
        caught by ``spec:retention_wpms_sleep`` in both templates, in src since commit 4b49627,
-       where its patched cell first routes (*Routing a full src channel*). The TGMS flop is held by
-       ``altr_*:drc:altr_srdfxtp_tgms_*`` and the rest of its rows
-       (*altr_srdfxtp_wpms_1: retention through a one-second sleep*).
+       where its patched cell first routes (*Routing a full src channel*). For altr_srdfxtp_tgms_1,
+       ``spec:retention_tgms_collapse`` and ``spec:retention_tgms_sleep`` in both runs at commit
+       153c513 (at most 0.0003% and 1.16 nA). Its master phase is not forced by SLEEP (T2 below).
    * - R2
      - OpenROAD's pdngen puts a switch under each strap and deletes any switch cell that spans
        fewer than two rows (warning PDN-223). altr_hdrsw_4 is one row high, so nothing would drive
@@ -172,8 +172,10 @@ First round
        ss and at -40, 27 and 125 C (*altr_hdrsw_4: switch and bleeder sizing*). It was first drawn
        with provisional sizes and redrawn after that run. altr_dfxtp_wpms_1 was sized with the
        wpms_margin and wpms_function benches on its schematic in both templates before it was
-       drawn (*altr_dfxtp_wpms_1: schematic sizing and write margin*). The retention flops are
-       held by ``altrow:brief:retention-test``.
+       drawn (*altr_dfxtp_wpms_1: schematic sizing and write margin*). altr_srdfxtp_tgms_1 was
+       run with the retention bench on its schematic in both templates before its drawn checks
+       were run, and no size changed (*altr_srdfxtp_tgms_1: retention through a one-second
+       sleep*). The rest is held by ``altrow:brief:retention-test``.
    * - R14
      - The spec rows at three temperatures, the stretch benches, two blocks and the arcs check add
        up to about 130 min on 2 cores.
@@ -212,9 +214,10 @@ Second round and the first build
      - The retention_wpms bench holds for 1 s and until every storage node has settled, in both
        sign-off runs at commit e08c59e (every hold settled in its first second). With the WPMS
        slave keeper moved to the gated rail (fault ``keeper_on_gated_rail``) the hv slave at -40 C
-       was still moving after 8 s, and that run printed no Q. The TGMS flop is held by
-       ``altr_*:spec:retention_tgms_*``, ``altrow:brief:retention-test`` and
-       ``altrow:brief:fault-tgms_feedback_removed``.
+       was still moving after 8 s, and that run printed no Q. The retention_tgms bench does the
+       same, and at commit 153c513 every hold of altr_srdfxtp_tgms_1 settled in its first second.
+       The fault ``tgms_feedback_removed`` is caught by ``spec:retention_tgms_q`` in both runs (T3
+       below). CLK through a clock gate is held by ``altrow:brief:retention-test``.
    * - S2
      - A bench that writes 1 and keeps D at 1 hides a slave that drifts towards D. A bench that
        reads Q after a new CLK edge captures D afresh and scores 100% with nothing retained.
@@ -224,8 +227,9 @@ Second round and the first build
      - The retention_wpms bench runs the four pairs as four flops, changes D at 50 ns with CLK
        held low since 40 ns, and reads Q with no CLK edge after the wake:
        ``spec:retention_wpms_q`` in both sign-off runs at commit e08c59e (least 99.998%), and the
-       fault ``keeper_on_gated_rail``, caught by that row in both. The TGMS bench and the bank are
-       held by ``altrow:brief:retention-test`` and ``altrow:brief:block-bank-hv``.
+       fault ``keeper_on_gated_rail``, caught by that row in both. The retention_tgms bench does
+       the same (``spec:retention_tgms_q``, least 99.999% at commit 153c513). The bank is held by
+       ``altrow:brief:block-bank-hv``.
    * - S3
      - A clock gate on the switched rail powers up in an unknown state as SLEEP falls, and can
        clock the flops from a master written by unpowered inverters.
@@ -244,9 +248,8 @@ Second round and the first build
      - ``spec:retention_wpms_sleep`` in both sign-off runs at commit e08c59e (at most 0.92 nA),
        beside a sum of the off devices' currents within 0.2% of the bench on the schematic
        (*altr_srdfxtp_wpms_1: retention through a one-second sleep*). ``master_port_open`` is caught
-       by that row in hv (8.1 to 26.5 uA) and, since commit 4b49627, in src (up to 8.3 uA). The
-       TGMS row is held by
-       ``altr_*:spec:retention_tgms_*``.
+       by that row in hv (8.1 to 26.5 uA) and, since commit 4b49627, in src (up to 8.3 uA).
+       ``spec:retention_tgms_sleep`` in both runs at commit 153c513 (at most 1.16 nA).
    * - S5
      - Rows that share a rail share an n-well. A kit tap in the flipped row joins KAPWR, through
        altr_tap_1, to VVDD.
@@ -287,9 +290,9 @@ Second round and the first build
      - The wpms_margin bench meets the row in both sign-off runs on both WPMS cells (least 34.70%
        in src and 40.05% in hv at commit e08c59e). ``router_swaps_nets`` fails lvs in both runs.
        ``keeper_length_dropped`` is caught by the build's refusal and the W/L test, and escapes
-       the margin row, which ``altr_hv:faults:keeper_length_dropped`` holds open (F5 below). The
-       other two faults are held by ``altrow:brief:fault-tgms_feedback_removed`` and
-       ``-kapwr_on_rail``.
+       the margin row, which ``altr_hv:faults:keeper_length_dropped`` holds open (F5 below).
+       ``tgms_feedback_removed`` is caught by ``spec:retention_tgms_q`` in both runs since commit
+       153c513 (T3 below). ``kapwr_on_rail`` is held by ``altrow:brief:fault-kapwr_on_rail``.
    * - S9
      - On the schematic, a header of 16 fingers holds a 5% drop at 0.10 mA in src (hvt at ss,
        -40 C) and 0.36 mA in hv (ss, 125 C), not at the 0.5 mA first assumed per column.
@@ -588,6 +591,68 @@ Giving the src channel room for a seventh net found five more.
        check refuses a cell whose piece comes within 0.29.
      - ``test_a_met2_piece_029_from_a_pin_column_is_kept_and_028_refused`` (both sides) and
        ``test_met2_columns_keep_the_clearance_and_the_via_pad``.
+
+The TGMS retention flip-flop
+----------------------------
+
+Drawing altr_srdfxtp_tgms_1, its retention bench and its planted fault found five more. The runs
+named below are the two sign-off runs at commit 153c513 (*altr_srdfxtp_tgms_1: retention through
+a one-second sleep*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Both clock phases of the TGMS flop cross both latches. Every placement of
+       altr_srdfxtp_tgms_1 that the two placement searches keep needs a seventh met1 track in src,
+       and none routes in six, with or without li1 bars and met2 pieces.
+     - medium
+     - The source gives its column order (master, clock generator, slave, output), which routes
+       in six tracks with met1 alone. The cell is 42 sites in src and 40 in hv. The placer's own
+       weakness is not mended.
+     - The drc, lvs, pex, lef, original and abutment items of altr_srdfxtp_tgms_1 in both runs,
+       and the listed miss ``test_the_placer_alone_routes_the_tgms_flop_in_src``.
+   * - T2
+     - The plan has SLEEP force both port phases off. In the TGMS flop a master phase of its own
+       would add two clock nets along the master, where src has no track for them, and would
+       protect nothing, because every node the master's gate joins is on VPWR.
+     - low
+     - SLEEP forces only the slave's phase, CKS = NOR(CKB, SLEEP), and both gates take CKS and
+       CKSB. The slave's feedback stays on in sleep.
+     - ``spec:retention_tgms_sleep`` (at most 0.31 nA in src and 1.16 nA in hv) and
+       ``spec:retention_tgms_q`` (least 99.999%) in both runs.
+   * - T3
+     - The fault tgms_feedback_removed does not build as a bare removal. S1 is then pulled up
+       only through the slave's gate from VPWR, so the source check refuses the gate's always-on
+       types, and the source's column order names the removed devices.
+     - medium
+     - The patch also gives the gate the gated types and drops the order. The gate's types were
+       checked not to make the catch: with the patched src schematic edited back to the
+       always-on types in a copy, the retention bench still gave a Q margin under 0.001% in all
+       six runs. In hv both kinds map to the same devices.
+     - ``faults:tgms_feedback_removed``, caught by ``spec:retention_tgms_q`` in both runs
+       (Q margin near 0% in most runs, no figure where S1 was still moving after 8 s).
+   * - T4
+     - A second retention deck written out in full would repeat the first one's 230 lines, and a
+       fix to one would miss the other.
+     - low
+     - Both retention decks are written by ``benches/retention.py`` from one template, which
+       differs only in the cell and the storage nodes watched.
+     - ``test_each_committed_bench_is_what_its_generator_writes`` and the bench's own tests, run
+       on both decks.
+   * - T5
+     - A storage node missing from the netlist leaves the settling check reading the previous
+       node's values, and the other figures are still printed.
+     - low
+     - None in the deck. ngspice reports the missing vector as an error, and signoff voids any
+       run with an ngspice error.
+     - ``test_a_missing_storage_node_is_an_error`` (both decks).
 
 What the first build showed about the plan
 ------------------------------------------
