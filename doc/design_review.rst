@@ -637,7 +637,7 @@ a one-second sleep*).
        always-on types in a copy, the retention bench still gave a Q margin under 0.001% in all
        six runs. In hv both kinds map to the same devices.
      - ``faults:tgms_feedback_removed``, caught by ``spec:retention_tgms_q`` in both runs
-       (Q margin near 0% in most runs, no figure where S1 was still moving after 8 s).
+       (Q margin near 0% in most runs, no figure where the storage nodes were still moving after 8 s).
    * - T4
      - A second retention deck written out in full would repeat the first one's 230 lines, and a
        fix to one would miss the other.
