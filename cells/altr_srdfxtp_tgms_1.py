@@ -5,8 +5,8 @@ slave's port phase off, CKS = NOR(CKB, SLEEP) with CKB = !CLK, and leaves the sl
 enabled, so the bit is held by a latch and not as charge (design review, S1). Both transmission
 gates take CKS and CKSB = !CKS, so the master's port is not forced off: every node it joins is on
 VPWR and collapses with it, and a separate master phase would add two clock nets to a channel
-that src fills. The slave's port joins a node held from KAPWR to one driven from VPWR, so it is
-standard-Vt, as the WPMS ports are."""
+that src fills. The slave's port joins a node held from KAPWR to one driven from VPWR, so it
+takes the always-on types (pfet_01v8_hvt, nfet_01v8), as the WPMS ports do."""
 from altrow.source import Cell, Device, Port
 
 CELL = Cell(

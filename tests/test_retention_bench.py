@@ -9,12 +9,6 @@ import pytest
 from conftest import ROOT, run_deck as run
 
 VDD = 1.8
-STORAGE = {"retention_wpms": ("ma", "mb", "sl", "sb"), "retention_tgms": ("m1", "m2", "s1", "s2")}
-
-
-@pytest.fixture(params=sorted(STORAGE))
-def bench(request):
-    return request.param
 
 
 def generator():
@@ -22,6 +16,15 @@ def generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+# each bench's storage nodes, as its generator watches them
+STORAGE = {bench: flop[1] for bench, flop in generator().FLOPS.items()}
+
+
+@pytest.fixture(params=sorted(STORAGE))
+def bench(request):
+    return request.param
 
 
 def test_each_committed_bench_is_what_its_generator_writes(bench):
