@@ -245,11 +245,12 @@ def test_kit_area_of_a_missing_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("tn,name", LOGIC)
 def test_compacted_cell_meets_the_graph_drawn_from_it(built, rules, tn, name):
-    # drawn raw again at its compacted columns, the cell's own constraint graph holds there
+    # drawn raw again at its compacted columns with its pins' reaches, the cell's own constraint graph holds there
     from altrow.layout import compaction_graph, draw_logic
     cell, sized, L, t = built[(tn, name)]
     xs = [c["x"] for c in L.columns]
-    raw = draw_logic(cell, sized, *L.rows, t, rules, plan=L.plan, xs=xs, width=L.width, raw=True)
+    raw = draw_logic(cell, sized, *L.rows, t, rules, plan=L.plan, xs=xs, width=L.width, raw=True,
+                     reach=L.compaction.reach)
     g = compaction_graph(raw, xs, t, rules)
     at = {LEFT: 0, RIGHT: nm(L.width)} | {i: nm(x) for i, x in enumerate(xs)}
     broken = [(u, v, w, r) for (u, v), (w, r) in g.edges.items() if at[v] - at[u] < w]

@@ -149,8 +149,8 @@ def test_access_points_just_past_met1_spacing(rules):
 
 
 def test_close_columns_just_past_met1_spacing(rules):
-    """Neighbouring columns are close when two met1 via pads side by side would break m1.2."""
-    pad = via_stack(rules, 0.0, 0.0, "met1").rects["met1"][0]
+    """Neighbouring columns are close when two met1 via pads on a trunk, side by side, would break m1.2."""
+    pad = via_stack(rules, 0.0, 0.0, "met1", alone=False).rects["met1"][0]
     reach = pad[2] - pad[0] + rules("m1.2")
     assert close_columns([0.0, reach, 2 * reach], rules) == set()
     assert close_columns([0.0, reach - 0.005, 2 * reach], rules) == {0}

@@ -152,7 +152,7 @@ def test_no_other_net_passes_a_met2_stack_on_its_track():
 def clearance_layout(pin_x):
     L = Layout("altr_t", "src", 10.0, 2.72)
     L.met2_pieces = [("A", 3.0, 5.0)]
-    L.pin_xs = {"D": pin_x}
+    L.pin_xs = {"D": (pin_x,)}
     return L
 
 

@@ -2,7 +2,7 @@
 import pytest
 
 from altrow import AltrowError
-from altrow.primitives import contact_row, fingered_fet, poly_contact, tap, via_stack
+from altrow.primitives import contact_row, fingered_fet, poly_contact, strap_errors, tap, via_stack
 
 
 def w(r):
@@ -28,7 +28,35 @@ def test_contact_row_on_diffusion(rules):
     assert all(g >= R("licon.2") for g in gaps)
     assert cuts[0][1] - y0 >= R("licon.5c") - 1e-9 and y1 - cuts[-1][3] >= R("licon.5c") - 1e-9
     e = enclosure(li, (cuts[0][0], cuts[0][1], cuts[-1][2], cuts[-1][3]))
-    assert e[0] == R("li.5") and e[2] == R("li.5")
+    # one contact wide, with li.5 past the row at both ends, as the kit draws its straps
+    assert w(li) == R("licon.1") and e[1] == R("li.5") and e[3] == R("li.5")
+    assert strap_errors(R, li, cuts) == []
+
+
+@pytest.mark.parametrize("end", [1, 3])
+def test_a_strap_one_grid_short_of_li5_is_refused(rules, end):
+    R = rules
+    s, li = contact_row(R, 1.0, 0.0, 0.98, "diff")
+    cuts = s.rects["licon"]
+    short = list(li)
+    short[end] += R.grid if end == 1 else -R.grid
+    (err,) = strap_errors(R, tuple(short), cuts)
+    assert "under li.5" in err and ("bottom" if end == 1 else "top") in err
+    narrow = (li[0] + R.grid, li[1], li[2], li[3])
+    assert any("under li.1" in e for e in strap_errors(R, narrow, cuts))
+
+
+def test_a_contact_row_keeps_its_strap_in_the_room_given(rules):
+    R = rules
+    # an N finger 0.65 tall under the channel: the strap stays under the poly contacts' li1 less li.3
+    room = (-1.0, 0.825)
+    s, li = contact_row(R, 1.0, 0.235, 0.885, "diff", keep=room)
+    assert li[3] <= room[1] + 1e-9 and len(s.rects["licon"]) == 1
+    s, li = contact_row(R, 1.0, 0.235, 0.885, "diff")
+    assert li[3] > room[1] and len(s.rects["licon"]) == 2
+    # a room that holds no contact is not taken: the strap stands where the diffusion has it
+    s, li = contact_row(R, 1.0, 0.465, 0.885, "diff", keep=(-1.0, 0.40))
+    assert len(s.rects["licon"]) == 1 and li[3] > 0.40
 
 
 def test_contact_row_just_past_its_least_diffusion(rules):
@@ -115,5 +143,9 @@ def test_via_stack(rules):
     assert w(m1) * h(m1) >= R("m1.6") and w(m2) * h(m2) >= R("m2.6")
     s = via_stack(R, 1.0, 2.0, "met1")
     assert "via" not in s.rects and w(s.rects["met1"][0]) * h(s.rects["met1"][0]) >= R("m1.6")
+    # on a trunk: the kit's L1M1_PR, m1.5 along x and m1.4 across, its area the trunk's
+    (mcon,), (m1,) = via_stack(R, 1.0, 2.0, "met1", alone=False).rects["mcon"], via_stack(R, 1.0, 2.0, "met1", alone=False).rects["met1"]
+    assert enclosure(m1, mcon) == (R("m1.5"), R("m1.4"), R("m1.5"), R("m1.4"))
+    assert w(m1) == 0.29 and h(m1) == 0.23
     with pytest.raises(AltrowError, match="no stack to met3"):
         via_stack(R, 1.0, 2.0, "met3")

@@ -166,10 +166,15 @@ def floorplan(spec: dict, t: Template, macros: dict[str, Macro]) -> Floorplan:
     served = min(segments, per_column) * pitch
     current = round(density * served, 3)
 
-    # rows: every bit and buffer at the placer's density, beside the fixed columns
-    cells = sum(macros[c].width * n for c, n in spec["bits"]) + macros[spec["buffer"]].width * len(spec["buffered"])
+    # rows: every bit and buffer at the placer's density, beside the fixed columns, and no fewer
+    # than the segments that hold the cells whole (a cell never spans a tap column)
+    widths = [macros[c].width for c, n in spec["bits"] for _ in range(n)] + \
+        [macros[spec["buffer"]].width] * len(spec["buffered"])
     free = core_w - (segments + 1) * tap_w - len(columns) * sw.width
-    rows = max(3, math.ceil(cells / spec["density"] / free))
+    rows = max(3, math.ceil(sum(widths) / spec["density"] / free))
+    room = [pitch - tap_w - (sw.width if k in columns else 0.0) for k in range(segments)]
+    while not packs(widths, room * rows):
+        rows += 1
 
     margin_x = snap_up(5.0, site)
     margin_y = snap_up(5.0, height)
@@ -191,6 +196,18 @@ def floorplan(spec: dict, t: Template, macros: dict[str, Macro]) -> Floorplan:
             if lo - keep < x < hi + keep:
                 raise AltrowError(f"block {spec['name']} ({t.name}): a VVDD or VGND strap meets the KAPWR strap at x {x:g}")
     return Floorplan(rows, site, height, core, die, tap_xs, switch_xs, pitch, offset, kapwr_xs, current)
+
+
+def packs(widths: list[float], room: list[float]) -> bool:
+    """Whether the cells fit the segments whole, widest first, each into the first segment with
+    room left (first fit decreasing; a fit it finds is a fit)."""
+    left = list(room)
+    for w in sorted(widths, reverse=True):
+        k = next((k for k, r in enumerate(left) if r >= w - 1e-9), None)
+        if k is None:
+            return False
+        left[k] -= w
+    return True
 
 
 def fixed_instances(spec: dict, plan: Floorplan) -> tuple[list[str], list[tuple[str, int, str, float]]]:

@@ -87,18 +87,34 @@ class Result:
     bound: float             # the longest path to the right side, before pins and rounding
     binding: list[str]       # rules along the longest path to the bound, left to right
     pinned: dict             # column -> track x it was moved to
+    span: float = 0.0        # the longest path to the right side with the pins placed, before rounding
+    reach: dict = field(default_factory=dict)     # pin -> its Reach to the li1 tracks (the layout's)
+    on_track: list = field(default_factory=list)  # pins that no reach served, put back on a track
 
 
 # ---------------------------------------------------------------- shapes
 
+def fixed(x: float) -> bool:
+    """An x set on the cell's left side on purpose (a pin's reach to a track), not by default."""
+    return isinstance(x, Pos) and x.anchor == LEFT
+
+
 def layout_shapes(rects: dict, loose: dict, layers: set[str]) -> list[Shape]:
     """The shapes of the given layers with their anchors; shapes that span side to side (the
-    frame: rails, wells, edge strips) are drawn anew at any width and stay out of the graph."""
+    frame: rails, wells, edge strips) are drawn anew at any width and stay out of the graph. An
+    edge set on the left side on purpose (fixed) stays in it, at its x."""
     out = []
     for layer in sorted(layers):
         for r in rects.get(layer, []):
             left, right = anchor_of(r[0], loose), anchor_of(r[2], loose)
             sides = {LEFT, RIGHT}
+            if fixed(r[0]) or fixed(r[2]):
+                if RIGHT in (left[0], right[0]) or (left[0] == LEFT and not fixed(r[0])) \
+                        or (right[0] == LEFT and not fixed(r[2])):
+                    raise AltrowError(f"compactor: a {layer} shape at x {r[0]:g} to {r[2]:g} is fixed at one end "
+                                      "and hangs on a side at the other")
+                out.append(Shape(layer, nm(r[0]), nm(r[1]), nm(r[2]), nm(r[3]), left, right))
+                continue
             if left[0] in sides and right[0] in sides:
                 continue
             if left[0] in sides or right[0] in sides:
@@ -238,11 +254,18 @@ def joined(g: Graph, by_layer: dict) -> None:
 
 
 def neighbours(g: Graph, rules: list[Rule], by_layer: dict, strips: list[Strip]) -> None:
-    """The worst neighbour's strips beyond both sides, and every shape inside the cell."""
+    """The worst neighbour's strips beyond both sides, and every shape inside the cell. The cell is
+    a neighbour too: its shapes of a strip's layer keep the strip's distance from its sides, as it
+    takes of the cell beside it."""
     for layer, shapes in by_layer.items():
         for s in shapes:
             _edge(g, (LEFT, 0), s.left, 0, "cell side")
             _edge(g, s.right, (RIGHT, 0), 0, "cell side")
+    for strip in strips:
+        for s in by_layer.get(strip.layer, []):
+            if max(strip.y0 - s.y1, s.y0 - strip.y1) < 0:
+                _edge(g, (LEFT, 0), s.left, strip.distance, f"{strip.layer} strip")
+                _edge(g, s.right, (RIGHT, 0), strip.distance, f"{strip.layer} strip")
     for strip in strips:
         for rule in rules:
             if rule.kind != "spacing" or strip.layer not in rule.layers:
@@ -358,4 +381,5 @@ def compact(g: Graph, columns: int, pinned: dict, site: float) -> Result:
             raise AltrowError(f"compactor: column {c} moved off its track at {track:g} by a later one")
     s = nm(site)
     width = math.ceil(dist[RIGHT] / s) * s
-    return Result([dist[c] / 1000 for c in range(columns)], width / 1000, bound / 1000, binding, moved)
+    return Result([dist[c] / 1000 for c in range(columns)], width / 1000, bound / 1000, binding, moved,
+                  dist[RIGHT] / 1000)

@@ -8,9 +8,11 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from altrow import AltrowError
-from altrow.compact import LEFT, RIGHT, Pos, Strip, compact, compactor_rules, constraint_graph, gates, layout_shapes, nm
+from altrow.access import access_errors, access_points
+from altrow.compact import (LEFT, RIGHT, Pos, Shape, Strip, anchor_of, compact, compactor_rules, constraint_graph, gates,
+                            layout_shapes, neighbours, nm)
 from altrow.place import placements, widen
-from altrow.primitives import Shapes, contact_row, diff_half_width, fingered_fet, poly_contact, snap, tap, via_stack
+from altrow.primitives import Shapes, contact_row, diff_half_width, fingered_fet, poly_contact, snap, strap_errors, tap, via_stack
 from altrow.retarget import Sized
 from altrow.route import Channel, Route, Terminal, check_route, load, need, route
 from altrow.rules import RuleTable
@@ -38,7 +40,8 @@ class Layout:
     plan: object = None
     rows: tuple = ()             # the placement, P and N
     met2_pieces: list = field(default_factory=list)   # (net, x0, x1) of each met2 piece, its via pads included
-    pin_xs: dict = field(default_factory=dict)        # pin name -> the x of its column (KAPWR: its met2 pin)
+    pin_xs: dict = field(default_factory=dict)        # pin name -> the xs where a router lands on it (KAPWR: its met2 pin)
+    reach_shapes: dict = field(default_factory=dict)  # pin name -> [(layer, rect)] of its reach (raw: with its landings)
 
     def metal(self, net: str, layer: str, r) -> None:
         """A metal shape of a net: drawn, and remembered for pins and obstructions."""
@@ -176,6 +179,21 @@ def kapwr_pin(L: Layout, t: Template, R: RuleTable, x: float, y: float) -> None:
     L.shapes.add("met2.pin", x - hw, y0, x + hw, y1)
 
 
+def short_errors(L: Layout) -> list[str]:
+    """Two nets' metal that touch or overlap on one layer: a short, whatever drew it."""
+    out = []
+    for layer in METALS:
+        shapes = sorted((r, net) for net, layers in L.nets.items() for r in layers.get(layer, []))
+        for i, (a, na) in enumerate(shapes):
+            for b, nb in shapes[i + 1:]:
+                if b[0] > a[2] + 1e-9:
+                    break
+                if na != nb and b[1] <= a[3] + 1e-9 and a[1] <= b[3] + 1e-9:
+                    out.append(f"{L.cell}: nets {min(na, nb)} and {max(na, nb)} meet on {layer} at x {max(a[0], b[0]):g}, "
+                               f"y {max(a[1], b[1]):g} (short)")
+    return out
+
+
 def rail_stack_errors(L: Layout, t: Template, R: RuleTable) -> list[str]:
     """Each met2 shape of the cell against a strap's via stack on either rail: the stack's met2 is
     the template's stack_met2 tall, centred on the rail, and may stand at any x, so every met2
@@ -298,21 +316,226 @@ def compaction_graph(L: Layout, xs: list[float], t: Template, R: RuleTable):
     return constraint_graph(shapes, rules, neighbour_strips(t), len(xs), tuple(t["compactor.merged"]))
 
 
+@dataclass(frozen=True)
+class Reach:
+    """Where a pin's li1 reaches the template's li1 tracks, as the kit draws its pins: a strip over
+    the access tracks `ys` at each track x in `xs`, joined to the pin's own li1 (its poly pad, or an
+    output's strap) by a bar over `bar` in y. Its track ends stand at fixed x, so the compactor
+    keeps every rule toward them wherever the column moves."""
+    xs: tuple[float, ...]
+    ys: tuple[float, ...]
+    bar: tuple[float, float]
+
+
+def near_own(r, own: list, space: float) -> bool:
+    """A landing within `space` of its own net's met1 without touching it."""
+    for o in own:
+        dx, dy = max(o[0] - r[2], r[0] - o[2]), max(o[1] - r[3], r[1] - o[3])
+        if max(dx, dy) < space - 1e-9 and (dx > 1e-9 or dy > 1e-9):
+            return True
+    return False
+
+
+def draw_reach(L: Layout, net: str, r: Reach, xc: float, R: RuleTable) -> None:
+    """A reach's li1: an end on a track hangs on the cell's left side (a fixed x), an end at the
+    pin's column on the column. A strip nearer the column than li.3 past its own width would leave
+    a notch under li.3 beside the bar, so there the bar is as tall as the strip and is the strip."""
+    m = R("ct.1") / 2
+    lo, hi = min(min(r.ys) - m, r.bar[0]), max(max(r.ys) + m, r.bar[1])
+    bar = r.bar
+    if any(0 < abs(nm(x) - nm(xc)) < nm(2 * m + R("li.3")) for x in r.xs):
+        bar = (lo, hi)
+    mine = L.reach_shapes.setdefault(net, [])
+    for x in r.xs:
+        if nm(bar[0]) > nm(lo) or nm(bar[1]) < nm(hi):      # a strip the bar does not already cover
+            mine.append(("li1", L.shapes.add("li1", Pos(x - m, LEFT), lo, Pos(x + m, LEFT), hi)))
+    left = Pos(min(r.xs) - m, LEFT) if min(r.xs) <= xc + 1e-9 else xc - m
+    right = Pos(max(r.xs) + m, LEFT) if max(r.xs) >= xc - 1e-9 else xc + m
+    mine.append(("li1", L.shapes.add("li1", left, bar[0], right, bar[1])))
+    for layer, rect in mine:
+        L.nets[net][layer].append(rect)
+
+
+def reach_choices(xc: float, ys: list[float], bar: tuple[float, float], t: Template, m: float) -> list[Reach]:
+    """The shapes a pin at column x xc may take to the li1 tracks: a strip over its two access
+    tracks at the track to its left or to its right, or a bar across both on the access track
+    nearest its own li1 (`bar`, the y range that its li1 surely covers)."""
+    off, pitch = (nm(v) for v in t["tracks.li1"]["x"])
+    k = (nm(xc) - off) // pitch
+    left, right = (off + k * pitch) / 1000, (off + (k + 1) * pitch) / 1000
+    if nm(left) == nm(xc):
+        right = left
+    near = min(ys, key=lambda y: (max(bar[0] - y, y - bar[1], 0), y))
+    wide = (min(bar[0], near - m), max(bar[1], near + m))
+    out = []
+    if nm(left) >= off:
+        out.append(Reach((left,), tuple(ys), bar))
+    if right != left:
+        if nm(left) >= off:
+            out.append(Reach((left, right), (near,), wide))
+        out.append(Reach((right,), tuple(ys), bar))
+    return out
+
+
+def detach(L: Layout, net: str) -> list[tuple[str, tuple]]:
+    """Take a pin's reach out of a raw layout, to be put into the graph by reach_edges."""
+    out = L.reach_shapes.pop(net, [])
+    for layer, rect in out:
+        L.shapes.rects[layer].remove(rect)
+        if rect in L.nets[net][layer]:
+            L.nets[net][layer].remove(rect)
+    return out
+
+
+REACH_RULES = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2"}
+
+
+def _touch(a: Shape, b: Shape) -> bool:
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def reach_edges(g, L: Layout, net: str, col: int, shapes: list, xs: list[float], t: Template, R: RuleTable) -> None:
+    """A new reach in the graph. It may meet another net's shape where the cell stands now; the
+    columns of the pin's placement give the order instead: a shape of a column right of the pin's
+    stays right of the reach, one of a column left of it stays left, by the layer's spacing (its
+    own li1 too, where the two do not touch: a notch keeps li.3). A fixed shape, or one on the
+    pin's own column, keeps the order it has. A shape that spans the pin's column, or one that
+    meets the reach where it stands, is a rule the reach breaks."""
+    loose = {LEFT: 0, RIGHT: nm(L.width)} | {i: nm(x) for i, x in enumerate(xs)}
+    mine = [Shape(layer, nm(r[0]), nm(r[1]), nm(r[2]), nm(r[3]), anchor_of(r[0], loose), anchor_of(r[2], loose))
+            for layer, r in shapes]
+    for a in mine:
+        rule = REACH_RULES[a.layer]
+        v = nm(R(rule))
+        for other, layers in L.nets.items():
+            for r in layers.get(a.layer, []):
+                b = Shape(a.layer, nm(r[0]), nm(r[1]), nm(r[2]), nm(r[3]), anchor_of(r[0], loose), anchor_of(r[2], loose))
+                if max(b.y0 - a.y1, a.y0 - b.y1, 0) >= v:
+                    continue
+                if other == net and (_touch(a, b) or a.layer != "li1"):
+                    continue            # its own li1 that it joins, or its own landings
+
+                cols = {b.left[0], b.right[0]} - {LEFT, RIGHT}
+                if not cols or cols == {col}:
+                    if b.left[0] == LEFT and b.right[0] == RIGHT:
+                        continue            # the frame: rails and their strips, drawn anew at any width
+                    right = b.x0 >= a.x1    # a fixed shape, or one on the pin's own column: as they stand
+                    if not (right or b.x1 <= a.x0):
+                        raise AltrowError(f"pin {net}: its reach meets the {a.layer} of {other} where it stands")
+                elif all(c > col for c in cols):
+                    right = True
+                elif all(c < col for c in cols):
+                    right = False
+                else:
+                    raise AltrowError(f"pin {net}: its reach meets the {a.layer} of {other} across its column")
+                if right:
+                    g.add(a.right[0], b.left[0], a.right[1] + v - b.left[1], rule)
+                else:
+                    g.add(b.right[0], a.left[0], b.right[1] + v - a.left[1], rule)
+    by_layer: dict = {}
+    for a in mine:
+        by_layer.setdefault(a.layer, []).append(a)
+    neighbours(g, compactor_rules(R, list(t["compactor.rules"])), by_layer, neighbour_strips(t))
+
+
+PIN_CHOICES = 3     # reach shapes tried per pin (reach_choices), each with one compaction
+
+
+class LatePin(Exception):
+    """A pin that no reach served could not go back on its track once other pins had reached theirs."""
+    def __init__(self, pin: str, why: str):
+        super().__init__(pin)
+        self.pin, self.why = pin, why
+
+
+def place_pins(cell: Cell, plan: Plan, first, early: set[str], track: tuple, trial, t: Template, R: RuleTable):
+    """Pins left to right: each takes the reach that leaves the cell least wide, or goes back on
+    its track where none keeps every rule. The pins in `early` are put on their tracks first."""
+    ys = track_ys(t, R)
+    pc = t.band("poly_contact")
+    mid, m = (pc[0] + pc[1]) / 2, R("ct.1") / 2
+    pad_li = (pc[0] - R("li.5"), pc[1] + R("li.5"))
+    inputs = {p.name for p in cell.ports if p.use == "signal" and p.direction == "input"}
+    reach, on_track = {}, {plan.pin_cols[name]: track for name in early}
+    result = first
+    if early:
+        try:
+            result = trial(first.xs, first.width, reach, on_track)
+        except AltrowError as e:
+            raise AltrowError(f"{cell.name}: pins {', '.join(sorted(early))} on their tracks: {e} (compactor)") from None
+    for name, col in sorted(plan.pin_cols.items(), key=lambda kv: (kv[1], kv[0])):
+        if name in early:
+            continue
+        near = [ys[k] for k in nearest_two(plan.access[name], ys, mid, own_vias(plan.route, name, col))]
+        if name in inputs:
+            bar = pad_li
+        else:
+            y = min(near, key=lambda y: (abs(y - mid), y))
+            bar = (y - m, y + m)
+        best = None
+        for r in reach_choices(result.xs[col], near, bar, t, m)[:PIN_CHOICES]:
+            try:
+                got = trial(result.xs, result.width, reach | {name: r}, on_track, name)
+            except AltrowError:
+                continue
+            if best is None or got.span < best[1].span - 1e-9:
+                best = (r, got)
+        if best is not None:
+            reach[name], result = best
+            continue
+        on_track[col] = track
+        try:
+            result = trial(result.xs, result.width, reach, on_track)
+        except AltrowError as e:
+            raise LatePin(name, str(e)) from None
+    return result, reach, on_track
+
+
 def compact_logic(cell: Cell, sized: list[Sized], P: list, N: list, loose: Layout, t: Template, R: RuleTable) -> Layout:
-    """Part 4: the loose layout drawn raw, its constraint graph, the longest path with pins and
-    KAPWR on their tracks, and the cell drawn again at the compacted columns with the same route."""
+    """Part 4: the loose layout drawn raw, its constraint graph and longest path with KAPWR on its
+    met2 track (the bound), then each pin in turn, left to right, given the reach to the li1 tracks
+    that leaves the cell least wide, its reach joining the graph as fixed shapes and the cell
+    compacted again. A pin for which no reach keeps every rule goes back on its track (listed in
+    the result). The cell is drawn again at the compacted columns with the same route."""
+    plan = loose.plan
     xs = [c["x"] for c in loose.columns]
-    raw = draw_logic(cell, sized, P, N, t, R, plan=loose.plan, xs=xs, width=loose.width, raw=True)
-    g = compaction_graph(raw, xs, t, R)
-    track = tuple(t["tracks.li1"]["x"])
-    pinned = {c: track for c in loose.plan.pin_cols.values()}
-    if loose.plan.kapwr is not None:
-        pinned[loose.plan.kapwr] = tuple(t["tracks.met2"]["x"])
+    kap = {plan.kapwr: tuple(t["tracks.met2"]["x"])} if plan.kapwr is not None else {}
+
+    def trial(xs: list[float], width: float, reach: dict, on_track: dict, new: str | None = None):
+        raw = draw_logic(cell, sized, P, N, t, R, plan=plan, xs=xs, width=width, raw=True, reach=reach)
+        shapes = detach(raw, new) if new else []
+        g = compaction_graph(raw, xs, t, R)
+        if new:
+            reach_edges(g, raw, new, plan.pin_cols[new], shapes, xs, t, R)
+        got = compact(g, len(xs), kap | on_track, t.site)
+        if new:             # every pin that reaches keeps its access points where the cell now stands
+            drawn = draw_logic(cell, sized, P, N, t, R, plan=plan, xs=got.xs, width=got.width, reach=reach)
+            for name in reach:
+                points = access_points(drawn, t, R, name)
+                if len(points) < int(t["pins.access_points"]):
+                    raise AltrowError(f"pin {name}: its reach gives {len(points)} access points")
+        return got
+
     try:
-        result = compact(g, len(xs), pinned, t.site)
+        first = trial(xs, loose.width, {}, {})
     except AltrowError as e:
         raise AltrowError(f"{cell.name}: {e} (compactor)") from None
-    L = draw_logic(cell, sized, P, N, t, R, plan=loose.plan, xs=result.xs, width=result.width)
+    track = tuple(t["tracks.li1"]["x"])
+    early: set[str] = set()
+    for _ in range(len(plan.pin_cols) + 1):
+        try:
+            result, reach, on_track = place_pins(cell, plan, first, early, track, trial, t, R)
+            break
+        except LatePin as e:
+            if e.pin in early:
+                raise AltrowError(f"{cell.name}: pin {e.pin} has no reach to an li1 track and no track of its own: "
+                                  f"{e.why} (compactor)") from None
+            early.add(e.pin)
+    bound, binding = first.bound, first.binding
+    result.bound, result.binding = bound, binding
+    result.on_track = sorted(name for name, col in plan.pin_cols.items() if col in on_track)
+    result.reach = reach
+    L = draw_logic(cell, sized, P, N, t, R, plan=plan, xs=result.xs, width=result.width, reach=reach)
     bad = met2_clearance_errors(L, t)
     if bad:
         raise AltrowError(f"{cell.name}: {bad[0]}; the met2 lever has failed for the cell (router)")
@@ -338,10 +561,11 @@ def track_ys(t: Template, R: RuleTable) -> list[float]:
 
 def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R: RuleTable,
                plan: Plan | None = None, xs: list[float] | None = None, width: float | None = None,
-               raw: bool = False) -> Layout:
+               raw: bool = False, reach: dict | None = None) -> Layout:
     """Draw a placement. Without a plan the columns stand on the loose site grid and the channel is
-    routed; with one, the columns stand at xs and the plan's route is drawn. Raw, for the
-    compactor: implants are left unmerged and each pin's two met1 landings are drawn."""
+    routed; with one, the columns stand at xs and the plan's route is drawn, each pin in `reach`
+    reaching its tracks. Raw, for the compactor: implants are left unmerged and each pin's two met1
+    landings are drawn."""
     if plan is None:
         xs = column_positions(P, N, t, R)
         last = round(xs[-1] / t.site - 0.5)
@@ -385,8 +609,11 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
     if t.band("hvi"):
         hv_tip_implant(L, t, R, raw)
 
-    # contacts on every diffusion column
+    # contacts on every diffusion column, each strap li.3 clear of the poly contacts' li1 where its
+    # diffusion leaves room
     strap: dict[tuple[int, str], tuple] = {}
+    pad_li = (pc[0] - R("li.5"), pc[1] + R("li.5"))
+    strap_room = {"n": (-H, pad_li[0] - R("li.3")), "p": (pad_li[1] + R("li.3"), 2 * H)}
     for i in range(0, len(P), 2):
         for row, pol in ((P, "p"), (N, "n")):
             tk = row[i]
@@ -396,7 +623,10 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
             if not near:
                 continue
             y0, y1 = max(a for a, _ in near), min(b for _, b in near)
-            c, li = contact_row(R, xs[i], y0, y1, "diff")
+            c, li = contact_row(R, xs[i], y0, y1, "diff", keep=strap_room[pol])
+            bad = strap_errors(R, li, c.rects["licon"])
+            if bad:
+                raise AltrowError(f"{cell.name}: {bad[0]} (contacts)")
             L.shapes.merge(c)
             strap[(i, pol)] = li
 
@@ -455,27 +685,43 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
         L.metal("KAPWR", "li1", (ps[0], min(ps[1], ky - m), ps[2], max(ps[3], ky + m)))
         kapwr_pin(L, t, R, xs[plan.kapwr], ky)
 
-    # pins: an input's li1 runs from its poly pad across its two access tracks
+    # pins: an input's li1 runs from its poly pad across its two access tracks at its column, or
+    # reaches the template's li1 tracks wherever the compactor put the column (Reach)
+    reach = reach or {}
+    at: dict[str, list] = {}
     for p in signal_pins:
         col = pin_cols[p.name]
-        near = nearest_two(access[p.name], ys, (t.band("poly_contact")[0] + t.band("poly_contact")[1]) / 2)
-        if p.direction == "input":
-            pad = pads[col]
-            lo, hi = min(ys[k] for k in near), max(ys[k] for k in near)
-            L.metal(p.name, "li1", (xs[col] - lic / 2, min(lo - m, pad[1]), xs[col] + lic / 2, max(hi + m, pad[3])))
-        L.labels.append(("li1.label", p.name, float(xs[col]), sum(ys[k] for k in near) / 2))
+        near = nearest_two(access[p.name], ys, (t.band("poly_contact")[0] + t.band("poly_contact")[1]) / 2,
+                           own_vias(rt, p.name, col))
+        r = reach.get(p.name)
+        if r is not None:
+            draw_reach(L, p.name, r, xs[col], R)
+            points = [(Pos(x, LEFT), y) for x in r.xs for y in r.ys]
+            L.labels.append(("li1.label", p.name, float(r.xs[0]), r.ys[0]))
+        else:
+            if p.direction == "input":
+                pad = pads[col]
+                lo, hi = min(ys[k] for k in near), max(ys[k] for k in near)
+                L.metal(p.name, "li1", (xs[col] - lic / 2, min(lo - m, pad[1]), xs[col] + lic / 2, max(hi + m, pad[3])))
+            points = [(xs[col], ys[k]) for k in near]
+            L.labels.append(("li1.label", p.name, float(xs[col]), sum(ys[k] for k in near) / 2))
+        at[p.name] = sorted({x for x, _ in points}, key=float)
         L.pins[p.name] = {"direction": p.direction, "use": "signal", "layers": {}}
         if raw:
-            for k in near:
-                landing = via_stack(R, xs[col], ys[k], "met1").rects["met1"][0]
+            for x, y in points:
+                landing = via_stack(R, x, y, "met1", alone=False).rects["met1"][0]
+                if near_own(landing, L.nets[p.name]["met1"], R("m1.2")):
+                    continue        # the router joins it to the net's own met1 there, which the graph holds
                 L.metal(p.name, "met1", landing)
+                if r is not None:
+                    L.reach_shapes[p.name].append(("met1", landing))
     if any(p.name == "KAPWR" for p in cell.ports):
         L.pins["KAPWR"] = {"direction": "inout", "use": "power", "layers": {}}
-    L.pin_xs = {p.name: float(xs[pin_cols[p.name]]) for p in signal_pins}
+    L.pin_xs = {name: tuple(float(x) for x in v) for name, v in at.items()}
     if plan.kapwr is not None:
-        L.pin_xs["KAPWR"] = float(xs[plan.kapwr])
+        L.pin_xs["KAPWR"] = (float(xs[plan.kapwr]),)
     if raw and rt.met2:
-        met2_keepout(L, t, R, xs, pin_cols, plan.kapwr)
+        met2_keepout(L, t, R, at, xs[plan.kapwr] if plan.kapwr is not None else None)
     L.columns = [{"x": float(xs[i]), "p": (P[i].net if P[i] else None), "n": (N[i].net if N[i] else None),
                   "kind": "C" if i % 2 == 0 else "G"} for i in range(len(P))]
     L.route = rt
@@ -615,18 +861,20 @@ def met2_stack_track(ys: list[float], y2: float) -> int:
     return min(range(len(ys)), key=lambda k: (abs(ys[k] - y2), k))
 
 
-def met2_keepout(L: Layout, t: Template, R: RuleTable, xs: list[float], pin_cols: dict[str, int],
-                 kapwr: int | None) -> None:
-    """For the compactor only: at each pin's column, a met2 sliver on the met2 level as wide as the
-    clearance less m2.2, so that m2.2 keeps the met2 pieces the clearance away from the column.
+def met2_keepout(L: Layout, t: Template, R: RuleTable, pin_xs: dict[str, list], kapwr_x: float | None) -> None:
+    """For the compactor only: at each pin's access x, a met2 sliver on the met2 level as wide as
+    the clearance less m2.2, so that m2.2 keeps the met2 pieces the clearance away from it.
     KAPWR's sliver runs up into its met2 pin, so the two are one shape."""
     y2 = t["trunks.met2_y"][0]
     hw = t["trunks.met2_clearance"] - R("m2.2")
     thin = R.grid
-    for col in sorted(set(pin_cols.values())):
-        L.shapes.add("met2", xs[col] - hw, y2 - thin, xs[col] + hw, y2 + thin)
-    if kapwr is not None:
-        L.shapes.add("met2", xs[kapwr] - hw, y2 - thin, xs[kapwr] + hw, t["kapwr.pin_y"][0])
+    for name, xs in sorted(pin_xs.items()):
+        for x in xs:
+            sliver = L.shapes.add("met2", x - hw, y2 - thin, x + hw, y2 + thin)
+            if name in L.reach_shapes:
+                L.reach_shapes[name].append(("met2", sliver))
+    if kapwr_x is not None:
+        L.shapes.add("met2", kapwr_x - hw, y2 - thin, kapwr_x + hw, t["kapwr.pin_y"][0])
 
 
 def met2_clearance_errors(L: Layout, t: Template) -> list[str]:
@@ -635,7 +883,7 @@ def met2_clearance_errors(L: Layout, t: Template) -> list[str]:
     out = []
     keep = t["trunks.met2_clearance"]
     for net, x0, x1 in L.met2_pieces:
-        for name, x in L.pin_xs.items():
+        for name, x in ((name, x) for name, at in L.pin_xs.items() for x in at):
             gap = max(x0 - x, x - x1)
             if gap < keep - 1e-9:
                 out.append(f"the met2 piece of net {net} comes {max(gap, 0.0):.3f} um in x from pin {name}'s "
@@ -699,7 +947,7 @@ def placement_need(P: list, N: list, tracks: int, kapwr_track: int) -> int:
 def close_columns(xs: list[float], R: RuleTable) -> set[int]:
     """Columns whose right neighbour is nearer than a met1 via pad's length and m1.2: two nets'
     pads there, side by side on one track, would break the met1 spacing."""
-    pad = via_stack(R, 0.0, 0.0, "met1").rects["met1"][0]
+    pad = via_stack(R, 0.0, 0.0, "met1", alone=False).rects["met1"][0]
     reach = (pad[2] - pad[0]) + R("m1.2")
     return {i for i in range(len(xs) - 1) if xs[i + 1] - xs[i] < reach - 1e-9}
 
@@ -722,9 +970,18 @@ def free_tracks(rt: Route, net: str, col: int, reach: list[int]) -> list[int]:
     return [k for k in reach if k not in taken]
 
 
-def nearest_two(tracks: list[int], ys: list[float], y: float) -> list[int]:
-    """The two tracks nearest y; on a tie the lower one."""
-    return sorted(sorted(tracks, key=lambda k: (abs(ys[k] - y), ys[k]))[:2])
+def nearest_two(tracks: list[int], ys: list[float], y: float, own: set[int] = frozenset()) -> list[int]:
+    """The two tracks nearest y; on a tie the lower one. A track next to one where the pin's own
+    net has a via at its column comes last: a router's via there would break ct.2 with that one."""
+    def hazard(k):
+        return k not in own and (k - 1 in own or k + 1 in own)
+    return sorted(sorted(tracks, key=lambda k: (hazard(k), abs(ys[k] - y), ys[k]))[:2])
+
+
+def own_vias(rt: Route, net: str, col: int) -> set[int]:
+    """The tracks where a net has an mcon at a column: its vias, and the ends of its li1 jogs."""
+    out = {k for n, c, k in rt.vias if n == net and c == col}
+    return out
 
 
 def track_index(ys: list[float], y: float, cell: str, key: str) -> int:
@@ -762,13 +1019,15 @@ def draw_route(L: Layout, ch: Channel, rt: Route, xs: list[float], ys: list[floa
         sides = sides_at(net, c)
         keep = upper if "top" in sides else lower if sides else None
         skip |= {(net, c, k) for k in (upper, lower) if k != keep}
-        pad = via_stack(R, xs[c], ys[upper], "met1").rects["met1"][0]
+        pad = via_stack(R, xs[c], ys[upper], "met1", alone=False).rects["met1"][0]
         L.metal(net, "met1", (pad[0], ys[lower] - (pad[3] - ys[upper]), pad[2], pad[3]))
+    trunk = {(net, c, k) for net, k, c0, c1 in rt.segments if c1 > c0 for c in range(c0, c1 + 1)}
+    trunk |= {(net, c, k) for net, c, ka, kb in rt.jogs if abs(ka - kb) == 1 for k in (ka, kb)}
     for net, c, k in rt.vias:
         if (net, c, k) in skip:
             continue
         y = ys[k]
-        vs = via_stack(R, xs[c], y, "met1")
+        vs = via_stack(R, xs[c], y, "met1", alone=(net, c, k) not in trunk)
         for layer, rs in vs.rects.items():
             for r in rs:
                 (L.metal(net, layer, r) if layer in METALS else L.shapes.add(layer, *r))
@@ -927,7 +1186,7 @@ def build_layout(cell: Cell, sized: list[Sized], t: Template, R: RuleTable) -> L
                 if layer == "li1" and pin["use"] == "signal":
                     for r in rs:
                         L.shapes.add("li1.pin", *r)
-    bad = rail_stack_errors(L, t, R)
+    bad = short_errors(L) or rail_stack_errors(L, t, R) + access_errors(L, t, R)
     if bad:
         raise AltrowError(f"{bad[0]}{f' (and {len(bad) - 1} more)' if len(bad) > 1 else ''}")
     return L

@@ -41,28 +41,50 @@ class Shapes:
             self.rects[layer].extend(rs)
 
 
-def contact_row(R: RuleTable, x: float, y0: float, y1: float, under: str, li_along: bool = False) -> tuple[Shapes, Rect]:
+def contact_row(R: RuleTable, x: float, y0: float, y1: float, under: str,
+                keep: tuple[float, float] | None = None) -> tuple[Shapes, Rect]:
     """A column of licon centred on x over diffusion or tap spanning [y0, y1]; returns the contacts
-    and the li1 rectangle that covers them: li.5 (0.08) past the contacts sideways, or along the
-    column where li_along (a narrow strap, as a tap at a cell side needs)."""
+    and the li1 strap that covers them, one contact wide (licon.1) with li.5 past the row's ends,
+    as the kit draws its straps. Where `keep` is given and the diffusion holds a contact there,
+    the strap stays within it (clear of the poly contacts' li1), with as many contacts as fit."""
     w, sp = R("licon.1"), R("licon.2")
     end = R("licon.5c") if under == "diff" else R("licon.7")   # enclosure at the row's ends
-    avail = y1 - y0 - 2 * end
+    lo, hi = y0 + end, y1 - end
+    if keep is not None:
+        k0, k1 = max(lo, keep[0] + R("li.5")), min(hi, keep[1] - R("li.5"))
+        if k1 - k0 >= w - 1e-9:
+            lo, hi = k0, k1
+    avail = hi - lo
     n = int(math.floor((avail + sp) / (w + sp) + 1e-9))
     if n < 1:
         raise AltrowError(f"contact row at x={x:g}: {under} of {y1 - y0:g} holds no contact (licon.1, licon.5c/licon.7)")
     span = n * w + (n - 1) * sp
-    start = snap(y0 + (y1 - y0 - span) / 2)
+    start = snap(lo + (avail - span) / 2)
     s = Shapes()
     for i in range(n):
         yb = start + i * (w + sp)
         s.add("licon", x - w / 2, yb, x + w / 2, yb + w)
-    if li_along:
-        li = (snap(x - w / 2), snap(start - R("li.5")), snap(x + w / 2), snap(start + span + R("li.5")))
-    else:
-        li_half = w / 2 + R("li.5")
-        li = (snap(x - li_half), start, snap(x + li_half), snap(start + span))
+    li = (snap(x - w / 2), snap(start - R("li.5")), snap(x + w / 2), snap(start + span + R("li.5")))
     return s, li
+
+
+def strap_errors(R: RuleTable, li: Rect, cuts: list[Rect]) -> list[str]:
+    """An li1 strap against the contacts it covers: li.1 wide, every contact inside it, and li.5
+    past the row at both ends (a strap one contact wide has nothing to spare sideways)."""
+    out = []
+    if li[2] - li[0] < R("li.1") - 1e-9:
+        out.append(f"li1 strap at x {li[0]:g} is {li[2] - li[0]:.3f} wide, under li.1 ({R('li.1'):g})")
+    if not cuts:
+        return out
+    lo, hi = min(c[1] for c in cuts), max(c[3] for c in cuts)
+    if any(c[0] < li[0] - 1e-9 or c[2] > li[2] + 1e-9 for c in cuts):
+        out.append(f"li1 strap at x {li[0]:g} does not cover its contacts sideways")
+    for end, gap in (("bottom", lo - li[1]), ("top", li[3] - hi)):
+        sideways = min(min(c[0] for c in cuts) - li[0], li[2] - max(c[2] for c in cuts))
+        if gap < R("li.5") - 1e-9 and sideways < R("li.5") - 1e-9:
+            out.append(f"li1 strap at x {li[0]:g} ends {gap:.3f} past its contacts at the {end}, under li.5 "
+                       f"({R('li.5'):g})")
+    return out
 
 
 def diff_half_width(R: RuleTable) -> float:
@@ -120,14 +142,16 @@ def tap(R: RuleTable, kind: str, x: float, y0: float, y1: float) -> tuple[Shapes
         raise AltrowError("tap: narrower than difftap.1")
     s = Shapes()
     s.add("tap", x - w / 2, y0, x + w / 2, y1)
-    c, li = contact_row(R, x, y0, y1, "tap", li_along=True)
+    c, li = contact_row(R, x, y0, y1, "tap")
     s.merge(c)
     return s, li
 
 
-def via_stack(R: RuleTable, x: float, y: float, top: str) -> Shapes:
+def via_stack(R: RuleTable, x: float, y: float, top: str, alone: bool = True) -> Shapes:
     """Stacked contacts from li1 up to `top` (met1 or met2) centred at (x, y), each metal pad
-    enclosing its cuts by the rule table's enclosures and meeting its least area."""
+    enclosing its cuts by the rule table's enclosures. A met1 pad keeps m1.5 along x, as the kit's
+    L1M1_PR; one that stands alone is stretched along x to the least area (m1.6), while one on a
+    trunk or a bar takes its area from that."""
     s = Shapes()
     m = R("ct.1") / 2
     s.add("mcon", x - m, y - m, x + m, y + m)
@@ -136,7 +160,8 @@ def via_stack(R: RuleTable, x: float, y: float, top: str) -> Shapes:
     if top == "met2":
         v = R("via.1a") / 2
         ex, ey = max(ex, v + R("via.5a")), max(ey, v + R("via.4a"))
-    ex = max(ex, snap_up(R("m1.6") / (4 * ey)))
+    if alone or top == "met2":
+        ex = max(ex, snap_up(R("m1.6") / (4 * ey)))
     s.add("met1", x - ex, y - ey, x + ex, y + ey)
     if top == "met2":
         s.add("via", x - v, y - v, x + v, y + v)

@@ -1,4 +1,5 @@
-"""LEF: from the geometry; SIZE in sites, SITE, pins with USE and their metal, OBS of all other metal."""
+"""LEF: from the geometry; SIZE in sites, SITE, pins with USE and their metal, OBS of all other metal
+and of every mcon."""
 from __future__ import annotations
 
 from altrow.layout import Layout
@@ -42,9 +43,12 @@ def lef_text(cell: Cell, L: Layout, t: Template, command: str) -> str:
             for r in layers.get(layer, []):
                 if (layer, r) not in in_pin:
                     obs.append((layer, r))
+    # every mcon too: a router's via on a pin's li1 keeps ct.2 from the cell's own cuts, which
+    # stand inside pins wherever a pin's net is routed on met1 within the cell
+    obs += [("mcon", r) for r in L.shapes.rects.get("mcon", [])]
     if obs:
         out.append("  OBS")
-        for layer in ("li1", "met1", "met2"):
+        for layer in ("li1", "mcon", "met1", "met2"):
             rs = sorted({r for l, r in obs if l == layer})
             if rs:
                 out.append(f"      LAYER {layer} ;")
