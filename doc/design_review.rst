@@ -5,8 +5,8 @@ The plan's design review (*altrow: design review of the architecture*) found R1 
 round. A second round, the building of the first four cells and a further reading of the changed
 plan found S1 to S12, and later builds and a third review found S13 to S36. The tables below give
 each finding as a failing case, how severe it is, what was changed in the plan, and what covers it
-in the project today. The rows found here while building (F, W, C, L, T, B and K) stand in their
-own sections.
+in the project today. The rows found here while building (F, W, C, L, T, B, K and D) stand in
+their own sections.
 
 Severity is one of three levels:
 
@@ -1040,6 +1040,82 @@ more. The runs named are ``make lib`` and ``signoff run ... --only logic,liberty
        state it.
      - Open, named in issue 16's closing note; the datasheet is held by
        ``altrow:brief:view-datasheet``.
+
+Density
+-------
+
+Drawing the contacts and pins as the kit draws them, and re-running every check on the narrower
+cells, found seven more. The runs named are the two sign-off runs of the cells
+(``signoff run signoff/altr_src.toml -D set=ci`` and the same for hv) and ``make block`` at
+bc2d506 and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With straps one contact wide, low-Vt and other gates came closer along a diffusion than
+       the Magic deck's lvtn.3b (0.415) in src altr_dfxtp_wpms_1 and altr_srdfxtp_wpms_1 (drc);
+       the compactor did not keep the rule.
+     - high
+     - The rule table holds lvtn.3b as lvtn to a gate that is not low-Vt, 0.235, which with
+       lvtn.4b is the deck's 0.415, and src's compactor keeps it.
+     - The drc items of both cells in src.
+   * - D2
+     - An hv cell's own diffusion could stand 0.085 from its side (hvdifftap.15a less the 0.215
+       it takes of its neighbour), so altr_hdrsw_4 beside itself broke diff/tap.15a (abutment).
+       Before, the rounding of pins onto tracks had hidden it.
+     - high
+     - A cell keeps each strip's layer the strip's distance from both its sides.
+     - ``test_a_cell_keeps_a_strip_layer_the_strips_distance_from_its_sides``, the abutment
+       items in hv.
+   * - D3
+     - A pin's reach strip 0.09 from its column beside a 0.17 bar left a notch under li.3 in its
+       own net's li1 (drc in src altr_hdrsw_4 and altr_dfxtp_wpms_1, and in hv altr_aobuf_2 and
+       altr_srdfxtp_tgms_1, in a first build).
+     - high
+     - A strip nearer the column than li.3 past its width is one shape with its bar, and a reach
+       keeps li.3 from its own net's li1 that it does not touch.
+     - ``test_a_strip_nearer_than_li3_is_drawn_as_one_shape_with_its_bar``, the drc items.
+   * - D4
+     - The routed src block broke ct.1_b: the router dropped a via on altr_srdfxtp_wpms_1's SLEEP
+       at a track crossing 0.16 from the pin's own mcon, which no view showed it.
+     - high
+     - An access point keeps ct.2 from every mcon of the cell or is one of them; a pin's access
+       tracks avoid those beside its own vias; every mcon is in the LEF's OBS.
+     - ``test_an_access_point_keeps_ct2_from_the_cells_own_cuts``,
+       ``test_nearest_two_puts_a_track_beside_an_own_via_last``, the routed items.
+   * - D5
+     - With narrower cells the hv altr_central floorplan counted rows by area only, and nine
+       flops of 18 to 22 um did not fit its six segments whole (DPL-0036).
+     - medium
+     - The floorplan adds rows until the cells fit the segments whole, widest first.
+     - ``test_packs_just_past_a_segments_room``, ``make block``.
+   * - D6
+     - With the new access refusal the planted router_swaps_nets fault made the build fail on a
+       pin's access, which signoff counts as no catch; the true cause, a gate pad under the
+       other net's li1, was not named.
+     - medium
+     - The build refuses two nets' metal that meet (``layout.short_errors``); router_swaps_nets
+       is a command fault of ``make build`` that must say "(short)", and kapwr_on_rail, which
+       the same check now refuses, one that must say "nets KAPWR and VPWR meet". The plan's
+       fault table names lvs for both; the cells no longer reach lvs with either, and lvs stays
+       the catch of a wrong joint drawn under one net's name.
+     - ``test_short_errors_just_past_touching``, the router_swaps_nets and kapwr_on_rail faults.
+   * - D7
+     - A narrow strap with li.5 at its ends reaches 0.08 nearer the channel, and its supply
+       straps then faced the poly pads under li.3: src altr_hdrsw_4 grew from 12 to 14 sites in
+       a first build.
+     - low
+     - A contact row keeps its strap li.3 clear of the poly contacts' li1 where its diffusion
+       holds a contact there. Some wide fingers lose a contact to it; the extracted netlists
+       and the Liberty made after it carry that.
+     - ``test_a_contact_row_keeps_its_strap_in_the_room_given``.
 
 What the first build showed about the plan
 ------------------------------------------

@@ -26,7 +26,7 @@ module altr_aobuf_2 (
     assign X = A;
 
     specify
-        (A +=> X) = (0.253, 0.326);
+        (A +=> X) = (0.248, 0.323);
     endspecify
 endmodule
 `endcelldefine

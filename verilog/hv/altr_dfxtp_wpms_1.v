@@ -30,8 +30,8 @@ module altr_dfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.574, 0.679);
-        $setuphold(posedge CLK, D, 0.567, -0.264);
+        (posedge CLK => (Q : D)) = (0.559, 0.662);
+        $setuphold(posedge CLK, D, 0.560, -0.258);
     endspecify
 endmodule
 `endcelldefine

@@ -35,10 +35,10 @@ module altr_srdfxtp_tgms_1 (
     assign Q = IQ;
 
     specify
-        if (~SLEEP) (posedge CLK => (Q : D)) = (0.884, 0.828);
-        if (CLK) (negedge SLEEP => (Q : D)) = (0.855, 0.799);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.068, 0.275);
-        $setuphold(negedge SLEEP &&& CLK, D, 0.111, 0.252);
+        if (~SLEEP) (posedge CLK => (Q : D)) = (0.850, 0.793);
+        if (CLK) (negedge SLEEP => (Q : D)) = (0.827, 0.769);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.071, 0.259);
+        $setuphold(negedge SLEEP &&& CLK, D, 0.105, 0.239);
     endspecify
 endmodule
 `endcelldefine

@@ -30,8 +30,8 @@ module altr_dfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.472, 0.577);
-        $setuphold(posedge CLK, D, 0.396, -0.173);
+        (posedge CLK => (Q : D)) = (0.461, 0.561);
+        $setuphold(posedge CLK, D, 0.384, -0.166);
     endspecify
 endmodule
 `endcelldefine

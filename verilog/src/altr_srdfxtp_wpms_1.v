@@ -34,8 +34,8 @@ module altr_srdfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        if (~SLEEP) (posedge CLK => (Q : D)) = (0.802, 0.967);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.305, -0.217);
+        if (~SLEEP) (posedge CLK => (Q : D)) = (0.741, 0.898);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.315, -0.204);
     endspecify
 endmodule
 `endcelldefine

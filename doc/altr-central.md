@@ -83,7 +83,7 @@ it.
 
 | fault | what it plants | caught by |
 |---|---|---|
-| kapwr_on_rail | a met1 strip from every KAPWR via pad up into the VPWR rail, in the layout step only | the cells' lvs ("the ports KAPWR and VPWR are shorted"), both templates |
+| kapwr_on_rail | a met1 strip from every KAPWR via pad up into the VPWR rail, in the layout step only | the cells' lvs ("the ports KAPWR and VPWR are shorted"), both templates, until bc2d506; since then the build refuses each such cell for the short ("nets KAPWR and VPWR meet") before lvs sees it |
 | well_on_vvdd | altr_tap_1's n-tap tied to VPWR, its KAPWR pin left on nothing | the block's routed lvs (every PMOS body on VVDD instead of KAPWR), both templates |
 
 ## What OpenROAD's own tools did

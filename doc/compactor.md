@@ -30,10 +30,53 @@ merged layer, so poly.4 does not see it. Implants of one kind closer than their 
 after compaction, as before, so lvtn.2, hvtp.2 and hvntm.2 are kept only to the neighbour.
 
 The longest path from the left side (Bellman-Ford on integer nm) gives each column its least x and
-the cell its bound. A positive cycle stops the cell's build, and the error names the rules in the
-cycle. The second pass moves each pin column onto an li1 track and the KAPWR column onto a met2
-track, left to right, each to its next track, and rounds the width up to whole sites. Each move is
-the least the column can take, so no other order of moves gives a narrower cell.
+the cell its bound, with the KAPWR column on its next met2 track. A positive cycle stops the
+cell's build, and the error names the rules in the cycle.
+
+The cell is also its own neighbour: a shape of a strip's layer keeps the strip's distance from
+both sides, since that distance is what every cell is taken to keep. Without this an hv diffusion
+kept only hvdifftap.15a less 0.215 (0.085) from its side, and altr_hdrsw_4 beside itself broke
+diff/tap.15a once its pins no longer rounded its width up.
+
+## Pins drawn as the kit draws them
+
+A pin no longer moves its column onto an li1 track. Its li1 reaches a track from wherever the
+compactor put the column, as the kit's pins do (`layout.Reach`): a strip over the pin's two
+access tracks at the li1 track to the column's left or right, joined to the pin's own li1 by a bar
+at its poly pad (an input) or on an access track (an output), or a bar on one access track across
+both neighbouring li1 tracks. A strip nearer the column than li.3 past its own width is drawn as
+one shape with its bar, since a bar beside it would leave a notch under li.3.
+
+The pins are placed left to right. For each, every reach shape is tried: its track ends stand at a
+fixed x (they hang on the left side on purpose), the graph takes its li1, its two met1 landings
+and, where the cell has met2 pieces, its met2 keep-out as fixed shapes, and the cell is compacted
+again. A reach may meet a shape where the cell stands at that moment; the columns give the order
+instead (a shape of a column right of the pin's stays right of the reach, and so on), and a shape
+across the pin's own column is a rule the reach breaks. A reach is kept only if every pin reached
+so far still has two access points after the compaction; of those kept, the one that leaves the
+cell least wide is taken. A pin that no reach serves goes back on its track (listed in the
+table's "on a track"); where even that breaks a rule once other pins have reached, the pass starts
+again with that pin on its track first. Each pin costs at most three compactions.
+
+An access point is a crossing of an li1 track and a met1 track inside the pin's li1 whose cut
+keeps ct.2 from every mcon of the cell (or is one of them) and whose landing keeps m1.2 from every
+other net's met1 (`access.access_points`). The build refuses a pin with fewer than two, and a cell
+where two nets' metal meet (`layout.short_errors`). Every mcon is in the LEF's OBS, so a block's
+router keeps ct.2 from them too.
+
+## Contacts drawn as the kit draws them
+
+Each diffusion contact's li1 strap is one contact wide (licon.1), with li.5 past the row at both
+ends, as the kit's straps. The build refuses a strap that breaks li.1 or li.5
+(`primitives.strap_errors`). Where its diffusion holds a contact there, the row stands li.3 clear
+of the poly contacts' li1, so that a strap which runs to its rail does not face the channel's
+pads. Some wide fingers lose a contact to this (an N finger 0.65 tall in src keeps one of two).
+A met1 pad over an mcon on a trunk or a bar is the kit's L1M1_PR: m1.5 along the trunk and m1.4
+across, 0.29 by 0.23; a pad that stands alone is still stretched along x to m1.6.
+
+The Magic deck's lvtn.3b (0.415 along a diffusion from a gate that is not low-Vt to a low-Vt gate)
+came into reach once the straps narrowed. The rule table holds it as lvtn to such a gate, 0.235,
+which with lvtn.4b makes the deck's 0.415, and src's compactor keeps it.
 
 | template | neighbour strips (distance from the side, um) |
 |---|---|
@@ -52,52 +95,62 @@ gate-to-gate rule.
 
 ## Results
 
-The widths below come from `python -m altrow.cli compaction`, run at commit 2dd4292 and again at
-774808a with the same layout sources. The second run wrote the full table (*Compaction table*,
-`doc/compaction-table.md`). Sites are 0.46 um in src and
-0.48 um in hv.
+The widths come from `python -m altrow.cli compaction --before 0fe133c` at bc2d506, which also
+built each cell at 0fe133c by that commit's own sources (*Compaction table*,
+`doc/compaction-table.md`). Sites are 0.46 um in src and 0.48 um in hv.
 
-| cell | src before | src bound | src after | hv before | hv bound | hv after |
+| cell | src at 0fe133c | src bound | src now | hv at 0fe133c | hv bound | hv now |
 |---|---|---|---|---|---|---|
-| altr_aobuf_2 | 9 | 6.36 | 8 | 19 | 16.44 | 18 |
-| altr_hdrsw_4 | 19 | 10.79 | 12 | 35 | 28.03 | 29 |
-| altr_dfxtp_wpms_1 | 45 | 32.48 | 35 | 51 | 42.29 | 44 |
-| altr_srdfxtp_wpms_1 | 49 | 41.57 | 46 | 57 | 46.04 | 49 |
-| altr_tap_1 | 1 | 1.00 | 1 | 1 | 1.00 | 1 |
-| altr_fill_1 | 1 | 0 | 1 | 1 | 0 | 1 |
+| altr_aobuf_2 | 8 | 5.49 | 7 | 18 | 15.88 | 18 |
+| altr_hdrsw_4 | 12 | 9.64 | 11 | 29 | 28.08 | 29 |
+| altr_dfxtp_wpms_1 | 36 | 30.15 | 32 | 45 | 41.69 | 42 |
+| altr_srdfxtp_wpms_1 | 46 | 36.82 | 39 | 49 | 43.94 | 46 |
+| altr_srdfxtp_tgms_1 | 42 | 33.59 | 36 | 40 | 36.38 | 38 |
 
-No cell came out wider than its loose layout. Five of the twelve cell views (42%) are within one
-site of their bound, against the specification's target of 90%. Every miss is a logic cell with
-two to five pinned columns, and each pin on the critical path costs up to a site where its least
-x falls just past a track. The kit puts its own pins on the same li1 tracks (1561 of its 1707
-signal pins cover one), but with li1 pin shapes wide enough to reach a track from an off-track
-gate, which our 0.17 pin strips cannot.
+Six of the fourteen cell views (43%) are within one site of their bound, against the
+specification's target of 90%. The widths asked for were not reached:
 
-In src, altr_aobuf_2 went from 11.26 to 10.01 um2 against 5.00 for
-sky130_fd_sc_hd__lpflow_clkbufkapwr_2 (same run). altr_dfxtp_wpms_1 went from 56.30 to 43.79 um2
-against 20.02 for sky130_fd_sc_hd__dfxtp_1 in that run, and from 53.80 to 45.04 um2 in the table
-made at 4b49627, where its placement of least channel need is one site wider. Along the longest paths, li.3 binds most: our diffusion
-contact straps are 0.33 wide (li.5 taken sideways), where the kit's are 0.17 with li.5 at the
-ends. Next come poly.4 beside a wider neighbour's diffusion, and m1.2 between the met1 via pads,
-which m1.6 makes 0.36 wide.
+| cell | asked | now | what binds it now (same run) |
+|---|---|---|---|
+| src altr_dfxtp_wpms_1 | 28 sites | 32 | li.3 (16 steps of the bound's path), m1.2 (6), licon.11 (5) |
+| src altr_srdfxtp_tgms_1 | 33 sites | 36 | m1.2 (16), li.3 (14), difftap.3 (4) |
+| src altr_srdfxtp_wpms_1 | 36 sites | 39 | li.3 (13), m1.2 (12), licon.11 (8); CLK and SLEEP on their tracks |
+| hv altr_dfxtp_wpms_1 | 38 (15% under 45) | 42 | licon.11 (31), poly.4 (9) |
+| hv altr_srdfxtp_wpms_1 | 41 (15% under 49) | 46 | licon.11 (30), poly.4 (6), m1.2 (4) |
+| hv altr_srdfxtp_tgms_1 | 34 (15% under 40) | 38 | licon.11 (30), hvdifftap.15a (4), m1.2 (3) |
+
+What is left of li.3 in src is a gate's poly pad against a strap that crosses the channel (a net
+joined straight through, or a strap running to a met1 track there): 0.34 from column to column,
+where licon.11 alone would allow 0.215. m1.2 binds between via pads of two nets on neighbouring
+tracks in neighbouring columns (0.43 from column to column). In hv the bound is now licon.11 at
+nearly every step: the thick-oxide gate (L 0.5) and its contacts, not li1, set the width, so no
+li1 change can make an hv flop 15% narrower. That needs fewer columns: diffusion shared across
+more of each row, or a poly contact per poly group only.
+
+| src cell | area at 0fe133c (um2) | area now (um2) | sky130_fd_sc_hd__dfxtp_1 (um2) | now over the kit's |
+|---|---|---|---|---|
+| altr_dfxtp_wpms_1 | 45.04 | 40.04 | 20.02 | 2.00 |
+| altr_srdfxtp_tgms_1 | 52.55 | 45.04 | 20.02 | 2.25 |
+| altr_srdfxtp_wpms_1 | 57.56 | 48.80 | 20.02 | 2.44 |
 
 ## Sign-off
 
 The sign-off runs `signoff run signoff/altr_src.toml -D set=ci` and `signoff run
-signoff/altr_hv.toml -D set=ci` were made on the working tree just before commit 2dd4292, which
-holds the same layout sources. Every drawn cell passes drc, lvs, pex, lef and original in both
-templates, the abutment rows pass (150 junctions in src, 78 in hv), and the committed LEFs equal
-the built ones. The locked rows after extraction:
+signoff/altr_hv.toml -D set=ci` on the layout sources of bc2d506, with its LEFs and the Liberty
+that `make lib` made from them: every drawn cell passes drc, lvs, pex, lef, original and abutment
+in both templates, the routed altr_central passes drc and lvs in both, and logic, liberty and arcs
+pass for every drawn cell. The locked rows after extraction (least or greatest over tt and ss at
+-40, 27 and 125 C):
 
 | row | src | hv | limit |
 |---|---|---|---|
 | retention_wpms_q, least | 99.998% | 99.9999% | >= 90% |
 | retention_wpms_collapse, greatest | 0.00022% | 0.00004% | <= 10% |
-| retention_wpms_sleep, greatest | 0.331 nA | 0.910 nA | <= 500 nA |
+| retention_wpms_sleep, greatest | 0.296 nA | 0.908 nA | <= 500 nA |
+| retention_tgms_q, least | 99.999% | 99.9999% | >= 90% |
+| retention_tgms_sleep, greatest | 0.283 nA | 1.16 nA | <= 500 nA |
 | wpms_write_margin, least | 34.70% | 40.05% | >= 20% |
 
-The faults are caught as before: router_swaps_nets by lvs, keeper_on_gated_rail by
-retention_wpms_q, bleeder_inverted by retention_wpms_collapse, keeper_on_gated_rail_refused and
-keeper_length_refused by their refusals, and master_port_open by retention_wpms_sleep in hv. In
-src the patched master_port_open cell did not route then. It does since 4b49627 (*Routing a full
-src channel*).
+Every planted fault is caught in both templates, router_swaps_nets and kapwr_on_rail now by the
+build's refusal of a short (*Design review*, D6); keeper_length_dropped in hv stays the listed
+open item it was.
