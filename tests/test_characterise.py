@@ -185,3 +185,22 @@ def test_the_wpms_retention_flop_states_sleep_against_clk(tn):
     sleep = next(p for p in cell.children("pin") if p.args[0] == "SLEEP")
     kinds = {(t.simple.get("related_pin"), t.simple.get("timing_type")) for t in sleep.children("timing")}
     assert {("CLK", "setup_rising"), ("CLK", "hold_rising")} <= kinds
+
+
+def test_an_inverter_is_negative_unate_with_its_edges_the_right_way_round(tmp_path):
+    from altrow.characterise.models import Model
+    inverter = Model("buffer", inputs=("A",), outputs=("Y",), function=(("Y", "!A"),))
+    netlist = CASES / "characterise" / "altr_fx_inv.spice"
+    job = ("altr_fx_inv", str(netlist), TT, "gmin=1e-15", [0.05], [0.001, 0.01], str(tmp_path / "inv"), "tables", inverter)
+    done, errors = characterise_all([job], 1)
+    assert not errors
+    (arc,) = done[0]["arcs"]
+    assert (arc["pin"], arc["related"], arc["sense"]) == ("Y", "A", "negative_unate")
+    t = arc["tables"]
+    # the weak hvt P pulls Y up: Y rising (A falling) is the slow edge, at both loads
+    for j in range(2):
+        assert t["cell_rise"][0][j] > 1.5 * t["cell_fall"][0][j] > 0
+        assert t["rise_transition"][0][j] > t["fall_transition"][0][j] > 0
+    # Y rising draws the load's C V^2 from the supply, which rise_power leaves out: the 9 fF more
+    # load changes rise_power by far less than its 29 fJ
+    assert abs(t["rise_power"][0][1] - t["rise_power"][0][0]) < 0.3 * 0.009 * 1.8 ** 2

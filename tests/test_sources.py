@@ -188,3 +188,42 @@ def test_pull_up_supplies_tie_and_none():
         up = _pull_up_supplies(c)
         assert up["Y"] == {near}, near
         assert up["M"] == {far}, near
+
+
+# ---- the five cells drawn after the central block
+
+NEW_CELLS = ["altr_inv_1", "altr_inv_4", "altr_buf_2", "altr_conb_1", "altr_dfxtp_tgms_1"]
+
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_each_new_source_follows_the_supply_rules(name):
+    from dataclasses import replace
+    from altrow.source import GATED_TYPES
+    c = load_cell(ROOT / "cells" / f"{name}.py")
+    check_cell(c)
+    # a gated-path device given the always-on type, and a keeper given a gated type, are refused
+    gated = next(d for d in c.devices if d.role == "data" and d.type in GATED_TYPES)
+    flip = {"pfet_01v8": "pfet_01v8_hvt", "nfet_01v8_lvt": "nfet_01v8"}[gated.type]
+    bad = replace(c, devices=[replace(d, type=flip) if d is gated else d for d in c.devices])
+    with pytest.raises(AltrowError, match=f"{name}: device {gated.name}: on the gated path"):
+        check_cell(bad)
+    for keeper in (d for d in c.devices if d.role == "keeper"):
+        wrong = {"pfet_01v8_hvt": "pfet_01v8", "nfet_01v8": "nfet_01v8_lvt"}[keeper.type]
+        bad = replace(c, devices=[replace(d, type=wrong) if d is keeper else d for d in c.devices])
+        with pytest.raises(AltrowError, match=f"device {keeper.name}: a keeper"):
+            check_cell(bad)
+
+
+def test_the_tie_cell_has_no_gate_on_a_rail():
+    from dataclasses import replace
+    from altrow.source import SUPPLIES
+    c = load_cell(ROOT / "cells" / "altr_conb_1.py")
+    assert all(d.g not in SUPPLIES for d in c.devices)
+    assert {d.g for d in c.devices} == {"HI", "LO"}
+    # each output drives the other's device: HI pulled up through a gate on LO, LO down through one on HI
+    by = {d.d: d for d in c.devices}
+    assert (by["HI"].s, by["HI"].g, by["LO"].s, by["LO"].g) == ("VPWR", "LO", "VGND", "HI")
+    for rail in ("VPWR", "VGND"):
+        bad = replace(c, devices=[replace(c.devices[0], g=rail), c.devices[1]])
+        with pytest.raises(AltrowError, match=f"gate on supply {rail}"):
+            check_cell(bad)

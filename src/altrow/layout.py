@@ -455,7 +455,7 @@ def place_pins(cell: Cell, plan: Plan, first, early: set[str], track: tuple, tri
     pc = t.band("poly_contact")
     mid, m = (pc[0] + pc[1]) / 2, R("ct.1") / 2
     pad_li = (pc[0] - R("li.5"), pc[1] + R("li.5"))
-    inputs = {p.name for p in cell.ports if p.use == "signal" and p.direction == "input"}
+
     reach, on_track = {}, {plan.pin_cols[name]: track for name in early}
     result = first
     if early:
@@ -467,7 +467,7 @@ def place_pins(cell: Cell, plan: Plan, first, early: set[str], track: tuple, tri
         if name in early:
             continue
         near = [ys[k] for k in nearest_two(plan.access[name], ys, mid, own_vias(plan.route, name, col))]
-        if name in inputs:
+        if col % 2 == 1:            # on a gate column: the bar runs at the poly pad
             bar = pad_li
         else:
             y = min(near, key=lambda y: (abs(y - mid), y))
@@ -630,11 +630,13 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
             L.shapes.merge(c)
             strap[(i, pol)] = li
 
-    # gate columns: a poly contact in the channel; neighbouring gate columns of one net share a poly bar
+    # gate columns: neighbouring gate columns of one net share a poly bar in the channel, and the
+    # group's one poly contact stands at its terminal column (its middle), so that the straps
+    # between the group's gates face no poly pad's li1
     gate_net, groups, gate_terminal = gate_groups(P, N)
     lmax = {i: max(tk.dev.l for tk in (P[i], N[i]) if tk and tk.dev) for i in gate_net}
     pads = {}
-    for i, net in gate_net.items():
+    for i, net in gate_terminal.items():
         sh, li = poly_contact(R, xs[i], pc[0], lmax[i])
         L.shapes.merge(sh)
         pads[i] = li
@@ -699,7 +701,7 @@ def draw_logic(cell: Cell, sized: list[Sized], P: list, N: list, t: Template, R:
             points = [(Pos(x, LEFT), y) for x in r.xs for y in r.ys]
             L.labels.append(("li1.label", p.name, float(r.xs[0]), r.ys[0]))
         else:
-            if p.direction == "input":
+            if col % 2 == 1:        # a pin on a gate column: its li1 runs from the poly pad
                 pad = pads[col]
                 lo, hi = min(ys[k] for k in near), max(ys[k] for k in near)
                 L.metal(p.name, "li1", (xs[col] - lic / 2, min(lo - m, pad[1]), xs[col] + lic / 2, max(hi + m, pad[3])))
@@ -779,16 +781,20 @@ def route_pins(cell: Cell, P: list, N: list, strap: dict, gate_terminal: dict, y
 
 def pin_column(cell: Cell, p, P: list, N: list, groups: list, gate_net: dict, strap: dict) -> int:
     """An input pin's gate column (the middle of its first poly group); an output's first column
-    joined straight through the channel."""
+    joined straight through the channel, or where it has none, the gate column of a gate that it
+    drives (a tie cell's outputs)."""
+    g = next((g for g in groups if gate_net[g[0]] == p.name), None)
     if p.direction == "input":
-        g = next((g for g in groups if gate_net[g[0]] == p.name), None)
         if g is None:
             raise AltrowError(f"{cell.name}: net {p.name}: an input pin that drives no gate (pins)")
         return g[len(g) // 2]
     cols = [i for i in range(0, len(P), 2) if P[i] and N[i] and P[i].net == p.name and N[i].net == p.name
             and (i, "p") in strap and (i, "n") in strap]
+    if not cols and g is not None:
+        return g[len(g) // 2]
     if not cols:
-        raise AltrowError(f"{cell.name}: net {p.name}: an output on no column joined through the channel (pins)")
+        raise AltrowError(f"{cell.name}: net {p.name}: an output on no column joined through the channel "
+                          "and on no gate (pins)")
     return cols[0]
 
 
@@ -955,7 +961,7 @@ def close_columns(xs: list[float], R: RuleTable) -> set[int]:
 def pin_reach(p, col: int, strap: dict, ys: list[float], R: RuleTable) -> list[int]:
     """Tracks a pin's own li1 can reach: any in its gate column, and those within an output's
     strap through the channel."""
-    if p.direction == "input":
+    if col % 2 == 1:
         return list(range(len(ys)))
     m = R("ct.1") / 2
     lo, hi = strap[(col, "n")][1], strap[(col, "p")][3]

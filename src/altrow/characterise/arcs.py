@@ -79,11 +79,15 @@ def quiet_power(bench: Bench, w, at: float) -> float:
 
 # ---------------------------------------------------------------- combinational
 
-def combinational(bench: Bench, pin: str, out: str, slews: list[float], loads: list[float], side: dict) -> dict:
-    """A positive unate arc: out follows pin. Tables [slew][load] of delay and slew (s) and
-    internal energy (J) for out rising and falling."""
+def combinational(bench: Bench, pin: str, out: str, slews: list[float], loads: list[float], side: dict,
+                  inverting: bool = False) -> dict:
+    """A positive unate arc (out follows pin) or, inverting, a negative unate one (out follows
+    !pin). Tables [slew][load] of delay and slew (s) and internal energy (J) for out rising and
+    falling. The pin rises at t1 and falls at t2; the energy of each window is the supplies' from
+    the middle of its input edge to the middle of the next, less the load's C V^2 where out rises."""
     tables = {k: np.zeros((len(slews), len(loads))) for k in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+    up = not inverting          # out's level after the pin rises
     for i, slew in enumerate(slews):
         r = ramp_of(slew)
         for j, load in enumerate(loads):
@@ -93,16 +97,17 @@ def combinational(bench: Bench, pin: str, out: str, slews: list[float], loads: l
             stop = t2 + r + settle
             w = bench.run(edges(pin, [t1, t2], r) | side | {f"cl_{out}": load}, stop, r)
             t = w["time"]
-            if not settled(t, w[out], bench.vdd, True, t2 - r) or not settled(t, w[out], bench.vdd, False, stop):
+            if not settled(t, w[out], bench.vdd, up, t2 - r) or not settled(t, w[out], bench.vdd, not up, stop):
                 raise MeasureError(f"{pin} to {out}: the output did not settle at slew {slew:.3g} s, load {load:.3g} F")
-            mid_r, slew_r = edge(t, w[out], bench.vdd, True, t1 - r)
-            mid_f, slew_f = edge(t, w[out], bench.vdd, False, t2 - r)
-            tables["cell_rise"][i, j] = mid_r - t1
-            tables["rise_transition"][i, j] = slew_r
-            tables["cell_fall"][i, j] = mid_f - t2
-            tables["fall_transition"][i, j] = slew_f
-            tables["rise_power"][i, j] = energy(bench, w, t1 - r / 2, t2 - r / 2) - load * bench.vdd ** 2
-            tables["fall_power"][i, j] = energy(bench, w, t2 - r / 2, stop)
+            mid_1, slew_1 = edge(t, w[out], bench.vdd, up, t1 - r)
+            mid_2, slew_2 = edge(t, w[out], bench.vdd, not up, t2 - r)
+            e_1 = energy(bench, w, t1 - r / 2, t2 - r / 2)
+            e_2 = energy(bench, w, t2 - r / 2, stop)
+            rise, fall = ((mid_1 - t1, slew_1, e_1), (mid_2 - t2, slew_2, e_2))[:: 1 if up else -1]
+            tables["cell_rise"][i, j], tables["rise_transition"][i, j] = rise[0], rise[1]
+            tables["cell_fall"][i, j], tables["fall_transition"][i, j] = fall[0], fall[1]
+            tables["rise_power"][i, j] = rise[2] - load * bench.vdd ** 2
+            tables["fall_power"][i, j] = fall[2]
     return tables
 
 

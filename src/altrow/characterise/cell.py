@@ -33,6 +33,8 @@ def leakage_states(m: Model) -> list[tuple[str, dict]]:
     if m.kind in ("buffer", "input_only"):
         pin = m.inputs[0]
         return [(f"{'' if level else '!'}{pin}", held(pin, bool(level))) for level in (0, 1)]
+    if m.kind == "tie":
+        return [("", {})]
     if m.kind != "flop":
         return []
     c = m.captures[0]
@@ -104,8 +106,10 @@ def characterise(cell: str, netlist: Path, corner: Corner, options: str, slews_n
 
     if m.kind == "buffer":
         for out, expression in m.function:
-            tables = combinational(bench, expression, out, slews, loads, {})
-            result["arcs"].append(arc_entry(out, expression, "combinational", "", "positive_unate", tables))
+            pin, inverting = expression.removeprefix("!"), expression.startswith("!")
+            tables = combinational(bench, pin, out, slews, loads, {}, inverting)
+            result["arcs"].append(arc_entry(out, pin, "combinational", "",
+                                            "negative_unate" if inverting else "positive_unate", tables))
     if m.kind == "flop":
         flop(bench, m, slews, loads, result)
     return result

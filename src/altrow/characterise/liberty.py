@@ -96,7 +96,8 @@ def cell_lines(result: dict, ports: list[str], area: float) -> list[str]:
         values = [round(v, DIGITS) for _, v in leak]
         out.append(f"  cell_leakage_power : {number(sum(values) / len(values))};")
         for (when, _), value in zip(leak, values):
-            out += ["  leakage_power () {", f"    when : \"{when}\";", f"    value : {number(value)};", "  }"]
+            if when:                # a cell with no input has one state, the cell's own figure
+                out += ["  leakage_power () {", f"    when : \"{when}\";", f"    value : {number(value)};", "  }"]
     else:
         out.append("  cell_leakage_power : 0;")
     if m.kind == "flop":
@@ -223,7 +224,8 @@ def results_from_liberty(path) -> tuple[object, list[dict], dict, dict]:
         ports[name] = [g.args[0] for g in cell.children("pg_pin")]
         result = {"cell": name, "corner": corner.name, "kind": m.kind, "model": m, "slews": slews, "loads": loads,
                   "capacitance": {}, "leakage": [(g.simple["when"], float(g.simple["value"]))
-                                                 for g in cell.children("leakage_power")],
+                                                 for g in cell.children("leakage_power")]
+                  or ([("", float(cell.simple["cell_leakage_power"]))] if m.kind == "tie" else []),
                   "arcs": [], "constraints": [], "input_power": {}}
         for pin in cell.children("pin"):
             pname = pin.args[0]

@@ -19,10 +19,10 @@ class Capture:
 
 @dataclass(frozen=True)
 class Model:
-    kind: str                          # physical, input_only, buffer, flop
+    kind: str                          # physical, input_only, buffer, tie, flop
     inputs: tuple = ()
     outputs: tuple = ()
-    function: tuple = ()               # (output, expression) of a buffer
+    function: tuple = ()               # (output, expression) of a buffer, an inverter or a tie
     clocked_on: str = ""               # a flop's ff group
     next_state: str = "D"
     captures: tuple = ()
@@ -37,6 +37,12 @@ MODELS = {
     "altr_hdrsw_4": Model("input_only", inputs=("SLEEP",),
                           note="no logic: the hdrsw bench stands in for its logic and arcs"),
     "altr_aobuf_2": Model("buffer", inputs=("A",), outputs=("X",), function=(("X", "A"),)),
+    "altr_buf_2": Model("buffer", inputs=("A",), outputs=("X",), function=(("X", "A"),)),
+    "altr_inv_1": Model("buffer", inputs=("A",), outputs=("Y",), function=(("Y", "!A"),)),
+    "altr_inv_4": Model("buffer", inputs=("A",), outputs=("Y",), function=(("Y", "!A"),)),
+    "altr_conb_1": Model("tie", outputs=("HI", "LO"), function=(("HI", "1"), ("LO", "0"))),
+    "altr_dfxtp_tgms_1": Model("flop", inputs=("CLK", "D"), outputs=("Q",), clocked_on="CLK",
+                               captures=(Capture("CLK", True),)),
     "altr_dfxtp_wpms_1": Model("flop", inputs=("CLK", "D"), outputs=("Q",), clocked_on="CLK",
                                captures=(Capture("CLK", True),)),
     # The WPMS retention flop is a plain flop on CLK while SLEEP is low; the sleep contract keeps

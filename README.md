@@ -27,9 +27,14 @@ The cells:
 | cell | what it is |
 |---|---|
 | `altr_aobuf_2` | always-on buffer on KAPWR |
+| `altr_buf_2` | buffer on the gated rail |
+| `altr_conb_1` | tie high and tie low |
+| `altr_dfxtp_tgms_1` | clock-gated TGMS reference flip-flop, rising edge |
 | `altr_dfxtp_wpms_1` | clock-gated WPMS reference flip-flop, rising edge |
 | `altr_fill_1` | filler |
 | `altr_hdrsw_4` | header switch and bleeder |
+| `altr_inv_1` | inverter on the gated rail |
+| `altr_inv_4` | inverter on the gated rail, four times altr_inv_1 |
 | `altr_srdfxtp_tgms_1` | TGMS retention flip-flop, rising edge, slave held on KAPWR through SLEEP |
 | `altr_srdfxtp_wpms_1` | WPMS retention flip-flop, rising edge, state kept on KAPWR through SLEEP |
 | `altr_tap_1` | well tap: n-well to KAPWR, p-well to VGND |
