@@ -255,7 +255,11 @@ def compaction(root: Path, templates: list[str], out: Path | None, before: str |
             over = (L.width - r.bound) / t.site
             was = old.get((tname, cell.name), {}).get("sites")
             if before and was is None and L.channel is not None:
-                raise AltrowError(f"compaction: {before} gave no width for {tname} {cell.name}")
+                drawn = subprocess.run(["git", "cat-file", "-e", f"{before}:cells/{cell.name}.py"], cwd=root,
+                                       capture_output=True).returncode == 0
+                if drawn:
+                    raise AltrowError(f"compaction: {before} gave no width for {tname} {cell.name}")
+                was = "not drawn"
             rows.append((tname, cell.name, round(L.loose_width / t.site), r.bound, round(L.width / t.site),
                          within_one_site(L.width, r.bound, t.site), binding_counts(r.binding), L.loose_width * t.height,
                          L.width * t.height, t.site,
@@ -268,7 +272,7 @@ def compaction(root: Path, templates: list[str], out: Path | None, before: str |
              f"Run: {run}. Widths in sites; the bound is the longest path of the constraint graph before",
              "the pins reach their tracks and the width is rounded up to whole sites."
              + (f" Sites at {before} are that commit's widths, built by its own sources" if before else ""),
-             "(`-`: a cell without devices, which that measure does not build).", "",
+             "(`-`: a cell without devices, which that measure does not build; not drawn: no source there).", "",
              "| template | cell | loose sites | " + (f"sites at {before} | " if before else "")
              + "bound (um) | bound (sites) | sites after | within one site | three rules binding most of the bound's path | area after (um2) |",
              "|---|---|---|" + ("---|" if before else "") + "---|---|---|---|---|---|"]
