@@ -5,7 +5,7 @@ The plan's design review (*altrow: design review of the architecture*) found R1 
 round. A second round, the building of the first four cells and a further reading of the changed
 plan found S1 to S12, and later builds and a third review found S13 to S36. The tables below give
 each finding as a failing case, how severe it is, what was changed in the plan, and what covers it
-in the project today. The rows found here while building (F, W, C, L, T, B, K and D) stand in
+in the project today. The rows found here while building (F, W, C, L, T, B, K, D and E) stand in
 their own sections.
 
 Severity is one of three levels:
@@ -1116,6 +1116,60 @@ bc2d506 and after.
        holds a contact there. Some wide fingers lose a contact to it; the extracted netlists
        and the Liberty made after it carry that.
      - ``test_a_contact_row_keeps_its_strap_in_the_room_given``.
+
+The other five cells
+--------------------
+
+Drawing altr_dfxtp_tgms_1, altr_inv_1, altr_inv_4, altr_buf_2 and altr_conb_1 in both templates
+and characterising them found five more. The runs named are the two sign-off runs of the cells at
+88e7098 and ``make lib`` on those sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - altr_conb_1's outputs each sit on one row only (HI on P1's drain, LO on N1's), so the
+       build refused them as outputs on no column joined through the channel.
+     - high
+     - An output with no such column has its pin at a gate it drives, drawn as an input's.
+     - The drc, lvs and lef items of altr_conb_1 in both templates.
+   * - E2
+     - altr_dfxtp_tgms_1 in src: every placement that the placer's search keeps (seven) fails to
+       route in six met1 tracks, and altr_srdfxtp_tgms_1's order without its SLEEP devices
+       leaves the P and N rows a column apart after the master.
+     - high
+     - The source gives an order: the same one with the CKSB-to-CKS inverter moved into the
+       master. The placer's own search stays as it is.
+     - The drc, lvs and abutment items of altr_dfxtp_tgms_1 in src.
+   * - E3
+     - The characteriser measured positive unate arcs only: an inverter's tables would have
+       swapped its rise and fall.
+     - high
+     - A buffer model whose expression is ``!pin`` is measured negative unate, Y's rise on the
+       pin's falling edge.
+     - ``test_an_inverter_is_negative_unate_with_its_edges_the_right_way_round``, the arcs items
+       of the inverters.
+   * - E4
+     - A tie cell has no input: no leakage state to name, and the Liberty reader took leakage
+       from per-state groups only.
+     - medium
+     - One state; the cell's own cell_leakage_power, read back when a tie cell has no state
+       group.
+     - The liberty and logic items of altr_conb_1, ``make liberty`` giving back the committed
+       files.
+   * - E5
+     - Every gate column of a poly group had its own poly contact and li1 pad, so the straps
+       between a group's gates kept li.3 from a pad they never needed (altr_inv_4 and
+       altr_hdrsw_4 in src).
+     - low
+     - One poly contact per group, at its terminal column; the others reach it on the poly bar.
+     - The drc and lvs items of every cell with a poly group, the compaction table at 5d7c355.
 
 What the first build showed about the plan
 ------------------------------------------

@@ -54,9 +54,9 @@ def test_a_table_with_an_unexpected_index_fails(tmp_path):
     with pytest.raises(AltrowError, match="does not rise"):
         figures(path, "altr_t_inv", 0.2, 0.008)
     # a point just past an index is not extrapolated
-    with pytest.raises(AltrowError, match="outside index_2"):
+    with pytest.raises(AltrowError, match="outside its index_2"):
         figures(CASE, "altr_t_inv", 0.2, 0.012 + 0.0005)
-    with pytest.raises(AltrowError, match="outside index_1"):
+    with pytest.raises(AltrowError, match="outside its index_1"):
         figures(CASE, "altr_t_inv", 0.3 + 0.001, 0.008)
 
 

@@ -26,7 +26,7 @@ module altr_aobuf_2 (
     assign X = A;
 
     specify
-        (A +=> X) = (0.248, 0.323);
+        (A +=> X) = (0.245, 0.319);
     endspecify
 endmodule
 `endcelldefine

@@ -30,8 +30,8 @@ module altr_dfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.559, 0.662);
-        $setuphold(posedge CLK, D, 0.560, -0.258);
+        (posedge CLK => (Q : D)) = (0.557, 0.659);
+        $setuphold(posedge CLK, D, 0.554, -0.258);
     endspecify
 endmodule
 `endcelldefine

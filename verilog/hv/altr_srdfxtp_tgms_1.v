@@ -35,9 +35,9 @@ module altr_srdfxtp_tgms_1 (
     assign Q = IQ;
 
     specify
-        if (~SLEEP) (posedge CLK => (Q : D)) = (0.850, 0.793);
-        if (CLK) (negedge SLEEP => (Q : D)) = (0.827, 0.769);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.071, 0.259);
+        if (~SLEEP) (posedge CLK => (Q : D)) = (0.848, 0.791);
+        if (CLK) (negedge SLEEP => (Q : D)) = (0.825, 0.767);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.071, 0.258);
         $setuphold(negedge SLEEP &&& CLK, D, 0.105, 0.239);
     endspecify
 endmodule

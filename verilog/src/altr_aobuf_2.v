@@ -26,7 +26,7 @@ module altr_aobuf_2 (
     assign X = A;
 
     specify
-        (A +=> X) = (0.173, 0.222);
+        (A +=> X) = (0.168, 0.217);
     endspecify
 endmodule
 `endcelldefine

@@ -30,7 +30,7 @@ module altr_dfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.461, 0.561);
+        (posedge CLK => (Q : D)) = (0.455, 0.555);
         $setuphold(posedge CLK, D, 0.384, -0.166);
     endspecify
 endmodule

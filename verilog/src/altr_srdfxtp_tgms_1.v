@@ -35,10 +35,10 @@ module altr_srdfxtp_tgms_1 (
     assign Q = IQ;
 
     specify
-        if (~SLEEP) (posedge CLK => (Q : D)) = (0.888, 0.821);
-        if (CLK) (negedge SLEEP => (Q : D)) = (0.880, 0.812);
-        $setuphold(posedge CLK &&& ~SLEEP, D, -0.013, 0.359);
-        $setuphold(negedge SLEEP &&& CLK, D, -0.002, 0.354);
+        if (~SLEEP) (posedge CLK => (Q : D)) = (0.878, 0.813);
+        if (CLK) (negedge SLEEP => (Q : D)) = (0.869, 0.804);
+        $setuphold(posedge CLK &&& ~SLEEP, D, -0.013, 0.354);
+        $setuphold(negedge SLEEP &&& CLK, D, -0.002, 0.348);
     endspecify
 endmodule
 `endcelldefine

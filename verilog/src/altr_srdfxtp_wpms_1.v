@@ -34,8 +34,8 @@ module altr_srdfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        if (~SLEEP) (posedge CLK => (Q : D)) = (0.741, 0.898);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.315, -0.204);
+        if (~SLEEP) (posedge CLK => (Q : D)) = (0.734, 0.890);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.309, -0.199);
     endspecify
 endmodule
 `endcelldefine

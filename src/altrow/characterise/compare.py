@@ -8,31 +8,17 @@ from __future__ import annotations
 import argparse
 import sys
 
-import numpy as np
-
 from altrow import AltrowError
+from altrow.characterise.sidebyside import at
 from altrow.views.verilog import read_liberty
 
 
-def _floats(text: str) -> list[float]:
-    return [float(v) for v in text.split(",")]
-
-
 def lookup(group, x: float, y: float | None = None) -> float:
-    """A table's value at (x, y), linear in each index inside the table; outside it is an error."""
+    """A table's value at (x, y), linear in each index inside the table; outside it is an error
+    (the side-by-side's reader, sidebyside.at)."""
     if group is None:
         raise AltrowError("a table is missing")
-    rows = [_floats(r) for r in group.complex["values"][0]]
-    i1 = _floats(group.complex["index_1"][0][0])
-    if not i1[0] - 1e-12 <= x <= i1[-1] + 1e-12:
-        raise AltrowError(f"{group.name}: {x} lies outside its index_1 {i1[0]} to {i1[-1]}")
-    if y is None or "index_2" not in group.complex:
-        return float(np.interp(x, i1, rows[0] if len(rows) == 1 else [r[0] for r in rows]))
-    i2 = _floats(group.complex["index_2"][0][0])
-    if not i2[0] - 1e-12 <= y <= i2[-1] + 1e-12:
-        raise AltrowError(f"{group.name}: {y} lies outside its index_2 {i2[0]} to {i2[-1]}")
-    along = [float(np.interp(y, i2, row)) for row in rows]
-    return float(np.interp(x, i1, along))
+    return at(group, x, y, group.name)
 
 
 def cell_of(library, name: str):

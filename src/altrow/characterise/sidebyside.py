@@ -69,11 +69,11 @@ def at(group, x: float, y: float | None, where: str) -> float:
     """A table's value at (x, y), linear in each index; a point outside an index is an error."""
     i1, i2, values = table(group, where)
     if not i1[0] - 1e-12 <= x <= i1[-1] + 1e-12:
-        raise AltrowError(f"{where}: {x:g} lies outside index_1 {i1[0]:g} to {i1[-1]:g}")
+        raise AltrowError(f"{where}: {x:g} lies outside its index_1 {i1[0]:g} to {i1[-1]:g}")
     if i2 is None:
         return float(np.interp(x, i1, values))
     if y is None or not i2[0] - 1e-12 <= y <= i2[-1] + 1e-12:
-        raise AltrowError(f"{where}: {y} lies outside index_2 {i2[0]:g} to {i2[-1]:g}")
+        raise AltrowError(f"{where}: {y} lies outside its index_2 {i2[0]:g} to {i2[-1]:g}")
     return float(np.interp(x, i1, [np.interp(y, i2, row) for row in values]))
 
 

@@ -74,6 +74,10 @@ pads. Some wide fingers lose a contact to this (an N finger 0.65 tall in src kee
 A met1 pad over an mcon on a trunk or a bar is the kit's L1M1_PR: m1.5 along the trunk and m1.4
 across, 0.29 by 0.23; a pad that stands alone is still stretched along x to m1.6.
 
+Neighbouring gate columns of one net share a poly bar in the channel, and only the group's
+middle column, its terminal, holds a poly contact (since 88e7098); the straps between the
+group's gates then face poly, not a pad's li1, and keep licon.11 rather than li.3 from them.
+
 The Magic deck's lvtn.3b (0.415 along a diffusion from a gate that is not low-Vt to a low-Vt gate)
 came into reach once the straps narrowed. The rule table holds it as lvtn to such a gate, 0.235,
 which with lvtn.4b makes the deck's 0.415, and src's compactor keeps it.

@@ -1,6 +1,6 @@
-# Liberty and Verilog of the central cells
+# Liberty and Verilog of the cells
 
-`make lib` characterises the seven drawn cells in both templates at each corner of the
+`make lib` characterises the drawn cells (twelve since the other five were drawn) in both templates at each corner of the
 specification (src tt_027C_1v80 and ss_125C_1v60, hv tt_027C_3v30 and ss_125C_3v00) and writes
 `lib/<template>/altr_<template>__<corner>.lib`. The Verilog models in `verilog/<template>/` are
 written from the tt Liberty, with their specify delays taken from the middle of its tables.
@@ -40,6 +40,10 @@ steps (its supply current swung by ±0.4 uA from one point to the next against 0
 | altr_dfxtp_wpms_1 | ff clocked_on CLK, next_state D |
 | altr_srdfxtp_wpms_1 | ff clocked_on CLK, with SLEEP low in every arc; signoff is told `legal = "!(CLK & SLEEP)"`, the sleep contract |
 | altr_srdfxtp_tgms_1 | ff clocked_on CLK&!SLEEP: Q arcs from CLK rising (when !SLEEP) and from SLEEP falling (when CLK), D setup and hold against both |
+| altr_dfxtp_tgms_1 | ff clocked_on CLK, next_state D |
+| altr_inv_1, altr_inv_4 | Y = !A, negative unate: Y's rise is measured on A's falling edge and its fall on A's rising edge |
+| altr_buf_2 | X = A, as altr_aobuf_2 |
+| altr_conb_1 | HI = 1 and LO = 0, no arcs and no input; one leakage state, the cell's own figure |
 
 Every cell carries pg_pins VPWR (primary power), KAPWR (backup power) where it has it, VGND,
 VPB (n-well) and VNB (p-well), with a voltage_map at the library level.
@@ -54,7 +58,9 @@ logic,liberty,arcs` on that Liberty passed every item of the seven drawn cells i
 (src 28 logic, 80 liberty and 150 arcs items, hv 28, 80 and 143, less the undrawn cells' 10 each).
 After the density work, `make lib` on the layout sources of commit bc2d506 wrote them again in
 1370 s on 8 workers, with a placement search of four more processes running beside it for part
-of that time.
+of that time. With the other five cells drawn, `make lib` on the sources of 88e7098 wrote them
+with all twelve cells in 1326 s on 8 workers. The current side by side of every src cell with the
+kit's cell of the same function is *Our src cells beside the kit's* (`doc/kit-side-by-side.md`).
 
 ## altr_dfxtp_wpms_1 beside the kit's dfxtp_1
 
