@@ -2,8 +2,8 @@
 
     python -m altrow.characterise.sidebyside OURS.lib KIT.lib [--out FILE]
 
-For each pair: area, each input's capacitance, and each output arc's delay and transition at one
-middle point of our grid (the middle slew and load of the template's index), and leakage. Every
+For each pair: area, each input's capacitance, and each output arc's delay and transition (with its
+condition, where it has one) at one middle point of our grid (the middle slew and load of the template's index), and leakage. Every
 figure is read from a table by interpolation inside its own index; a missing cell, pin or table,
 a table whose index does not hold its values, or a point outside an index is an error."""
 from __future__ import annotations
@@ -113,9 +113,10 @@ def figures(path, name: str, slew: float, load: float) -> dict[str, float]:
             continue
         for timing in pin.children("timing"):
             kind = timing.simple.get("timing_type", "combinational")
-            if kind not in ("combinational", "rising_edge") or timing.simple.get("when"):
+            if kind not in ("combinational", "rising_edge", "falling_edge"):
                 continue
-            arc = f"{timing.simple['related_pin']} to {pin.args[0]}"
+            when = timing.simple.get("when", "")
+            arc = f"{timing.simple['related_pin']} to {pin.args[0]}" + (f" when {when}" if when else "")
             where = f"{path}: {name} {arc}"
             for key, label in (("cell_rise", "delay, rising"), ("cell_fall", "delay, falling"),
                                ("rise_transition", "transition, rising"), ("fall_transition", "transition, falling")):
@@ -131,7 +132,7 @@ def side_by_side(ours_path, kit_path, pairs: dict[str, str], run: str) -> str:
              f"Read from `{Path(ours_path).name}` (ours, 27 C) and `{Path(kit_path).name}` (the kit's, 25 C) by",
              f"{run}. Delays and transitions are at our grid's middle point, a {slew:g} ns input",
              f"slew and a {load:g} pF load, interpolated in each library's own table. Where the two",
-             "cells name a pin differently the row stands for each under its own name.", ""]
+             "cells name a pin or a condition differently the row stands for each under its own name.", ""]
     for ours, kit in pairs.items():
         a = figures(ours_path, ours, slew, load)
         b = figures(kit_path, kit, slew, load)
