@@ -272,3 +272,27 @@ def test_nearest_two_puts_a_track_beside_an_own_via_last():
     assert nearest_two([2, 3, 4], ys, 1.16) == [3, 4]
     assert nearest_two([2, 3, 4], ys, 1.16, own={2}) == [2, 4]          # 3 is beside the via at 2
     assert nearest_two([2, 3, 4, 5], ys, 1.16, own={3}) == [3, 5]       # 2 and 4 are beside it
+
+
+def test_a_pin_that_cannot_go_back_on_its_track_late_goes_first():
+    from altrow.layout import LatePin
+    t = load_template(SRC)
+    from altrow.rules import load_rules
+    rules = load_rules(ROOT / "rules" / "sky130A.toml")
+    plan = Plan(route=Route([], [], [], 0), channel=None, pin_cols={"A": 1, "B": 3},
+                access={"A": [0, 1], "B": [0, 1]}, kapwr=None)
+    g = Graph([LEFT, 0, 1, 2, 3, RIGHT])
+    for u, v, w in [(LEFT, 0, 260), (0, 1, 340), (1, 2, 340), (2, 3, 340), (3, RIGHT, 260)]:
+        g.add(u, v, w, "li.3")
+    first = compact(g, 4, {}, t.site)
+
+    def trial(xs, width, reach, on_track, new=None):
+        if new == "B" or (3 in on_track and reach):
+            raise AltrowError("a positive cycle")       # B reaches nothing, nor goes on its track once A has
+        return compact(g, 4, on_track, t.site)
+
+    with pytest.raises(LatePin) as late:
+        place_pins(_Cell(), plan, first, set(), (0.23, 0.46), trial, t, rules)
+    assert late.value.pin == "B"
+    result, reach, on_track = place_pins(_Cell(), plan, first, {"B"}, (0.23, 0.46), trial, t, rules)
+    assert 3 in on_track and reach == {}

@@ -531,6 +531,8 @@ def compact_logic(cell: Cell, sized: list[Sized], P: list, N: list, loose: Layou
                 raise AltrowError(f"{cell.name}: pin {e.pin} has no reach to an li1 track and no track of its own: "
                                   f"{e.why} (compactor)") from None
             early.add(e.pin)
+    else:
+        raise AltrowError(f"{cell.name}: the pins found no places after {len(plan.pin_cols) + 1} passes (compactor)")
     bound, binding = first.bound, first.binding
     result.bound, result.binding = bound, binding
     result.on_track = sorted(name for name, col in plan.pin_cols.items() if col in on_track)

@@ -57,6 +57,24 @@ Four of the five src widths asked for are not reached:
   pads of two nets on neighbouring tracks binds most of the path. Its area is 1.9 times the kit's
   dfxtp_1 (38.79 against 20.02 um2).
 
+## Beside the kit's cells
+
+From *Our src cells beside the kit's* (`doc/kit-side-by-side.md`), written at 644cb40 from the
+committed tt Liberty (`make lib` on the sources of 88e7098), at a 0.2 ns slew and an 8 fF load:
+
+| cell | area, ours / kit's (um2) | delay rising / falling, ours (ns) | the kit's (ns) | leakage, ours / kit's (nW) |
+|---|---|---|---|---|
+| altr_inv_1 | 3.75 / 3.75 | 0.162 / 0.098 | 0.141 / 0.096 | 0.117 / 0.0053 |
+| altr_inv_4 | 10.01 / 6.26 | 0.092 / 0.043 | 0.100 / 0.046 | 0.469 / 0.0045 |
+| altr_buf_2 | 7.51 / 5.01 | 0.125 / 0.200 | 0.160 / 0.197 | 0.249 / 0.0039 |
+| altr_conb_1 | 6.26 / 3.75 | - | - | 2.5e-8 / 0.0032 |
+| altr_dfxtp_tgms_1 (CLK to Q) | 38.79 / 20.02 | 0.430 / 0.493 | 0.386 / 0.364 | 0.184 / 0.0084 |
+
+The logic cells are within 15% of the kit's delays, faster in places, and leak 20 to 100 times as much: their N devices are
+low-Vt, as the gated rail's supply rule asks, and the gated rail is off in sleep. altr_conb_1's
+leakage is that small because both its devices are on: no channel between the rails is off, and
+each drain sits at its own well's potential.
+
 ## Liberty and Verilog
 
 `make lib` characterises them with the others (*Liberty and Verilog of the cells*). The inverters'
