@@ -13,7 +13,7 @@ is reported N/A. Install the Python packages altrow imports once (`python3 -m pi
 as `.ci/run` does), and then:
 
     make          # builds the library and the first block
-    make check    # runs the tests and the sign-off of every set=ci configuration (about 6 minutes on 8 cores)
+    make check    # runs the tests and the sign-off of every set=ci configuration (about 9 minutes on 8 cores)
 
 `make` writes every cell's views to `build/<template>/` (`cdl/`, `gds/`, `lef/`, `mag/`) and the
 first block to `build/block/<template>/`. The LEF views are committed in `lef/<template>/`, and
@@ -47,20 +47,25 @@ first block*, `doc/altr-central.md`). A block is built again only when a cell it
 or its tables have changed.
 
 Every cell is drawn on a loose site grid, routed, and then compacted in x (Part 4, *The
-x-compactor* in `doc/compactor.md`). `python -m altrow.cli compaction --out doc/compaction-table.md`
-renews the table of each cell's width before and after compaction against its bound.
+x-compactor* in `doc/compactor.md`): its pins reach the li1 tracks from wherever their columns
+land, as the kit's pins do. `python -m altrow.cli compaction --before COMMIT --out
+doc/compaction-table.md` renews the table of each cell's width, against its bound and against an
+earlier commit built by its own sources.
 Where the src channel runs out of met1 tracks, the router also uses li1 bars and met2 pieces
 (*Routing a full src channel*, `doc/router-levers.md`). `python -m altrow.cli channels --before
 COMMIT --out doc/channel-table.md` tabulates each cell's channel against an earlier commit, and
 `python3 block/met2_cost.py LEF RUN_FOLDER SEED` (with `$FLOW_HOME` set) routes a cell among sky130_fd_sc_hd cells in
 OpenROAD and counts what it costs the block.
 
-`make lib` characterises the central cells on their extracted netlists (`signoff extract`) at
-each corner of the specification and writes Liberty to `lib/<template>/` and Verilog with specify
-blocks to `verilog/<template>/` (*Liberty and Verilog of the central cells*, `doc/liberty.md`). It
-takes about 6 minutes per template and corner on 8 cores, and CI does not run it: signoff's arcs
-check simulates the committed Liberty again. `make lib TEMPLATES=src CORNERS=tt_027C_1v80` runs one.
-`make liberty` writes the committed Liberty again from its own numbers, with no simulation.
+`make lib` characterises every drawn cell on its extracted netlist (`signoff extract`) at each
+corner of the specification and writes Liberty to `lib/<template>/` and Verilog with specify
+blocks to `verilog/<template>/` (*Liberty and Verilog of the cells*, `doc/liberty.md`). It takes
+about 6 to 7 minutes per template and corner on 8 cores (22 minutes for all four), and CI does not
+run it: signoff's arcs check simulates the committed Liberty again. `make lib TEMPLATES=src
+CORNERS=tt_027C_1v80` runs one. `make liberty` writes the committed Liberty again from its own
+numbers, with no simulation. `python -m altrow.characterise.sidebyside OURS.lib KIT.lib --out
+doc/kit-side-by-side.md` sets each src cell beside the kit's cell of the same function (*Our src
+cells beside the kit's*).
 
 `make bench` runs each stage of the flow (build, block, one template's Liberty at one corner, the
 tests and both sign-off runs) as a child process and prints its time and peak memory beside the
