@@ -51,13 +51,39 @@ The test stage of run 2 is shorter because commit 1aad2eb had fewer tests. In bo
 `make lib` wrote `lib/src/altr_src__tt_027C_1v80.lib` and the src Verilog again byte for byte
 the same as the committed files.
 
+Run 4: `make bench` on all eight cores, in a fresh clone at commit 4f14d2f, with all 24 cell views
+drawn and nothing else running.
+
+| stage | time (s) | largest process (GB) | tree at once (GB) | budget |
+|---|---|---|---|---|
+| build (24 cell views) | 9 | 0.07 | 0.45 | 60 s |
+| block (two blocks) | 13 | 0.53 | 1.09 | 600 s a block |
+| lib (src, tt_027C_1v80, 12 cells) | 389 | 0.64 | 4.51 | 600 s |
+| test | 90 | 0.26 | 0.46 | |
+| signoff src | 148 | 0.51 | 2.55 | |
+| signoff hv | 295 | 0.51 | 2.76 | |
+| make check's stages | 556 | | | 3600 s |
+
+Run 5: `taskset -c 0,1 make bench` on two cores, in a fresh clone at commit 4f14d2f, with all 24
+cell views drawn and nothing else running.
+
+| stage | time (s) | largest process (GB) | tree at once (GB) | budget |
+|---|---|---|---|---|
+| build (24 cell views) | 22 | 0.07 | 0.19 | 60 s (on 8 cores) |
+| block (two blocks) | 41 | 0.51 | 0.72 | 600 s a block (on 8 cores) |
+| lib (src, tt_027C_1v80, 12 cells) | 1280 | 0.64 | 1.23 | 600 s (on 8 cores) |
+| test | 138 | 0.26 | 0.46 | |
+| signoff src | 331 | 0.51 | 1.06 | |
+| signoff hv | 543 | 0.51 | 0.96 | |
+| make check's stages | 1075 | | | 6600 s on 2 cores |
+
 ## What the figures say
 
 Every stage is within its budget on 8 cores. `lib` is the slowest stage by far: 307 s on 8 cores
 against 600, and 1182 s on two. make check's stages take 353 s on 8 cores against the 60 minutes
 of `.ci/run`, and 730 s on two against 110 minutes.
-The build covers the 14 cell views drawn today, not the plan's 24, so the `make` budget is not
-measured yet (`altrow:brief:budgets`).
+With all 24 cell views drawn (run 4) the build takes 9 s against 60, `lib` 389 s against 600,
+and make check's stages 556 s against 3600. On two cores (run 5) make check's stages take 1075 s against 110 minutes.
 
-Memory stays under the budget of 8 GB at any time: the most any stage held at once was 3.64 GB,
-in `make lib` with its eight workers side by side (run 3), and no single process passed 0.67 GB.
+Memory stays under the budget of 8 GB at any time: the most any stage held at once was 4.51 GB,
+in `make lib` with its eight workers side by side (run 4), and no single process passed 0.67 GB.
