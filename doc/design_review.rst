@@ -1040,6 +1040,12 @@ more. The runs named are ``make lib`` and ``signoff run ... --only logic,liberty
        state it.
      - Open, named in issue 16's closing note; the datasheet is held by
        ``altrow:brief:view-datasheet``.
+   * - K8
+     - altr_hdrsw_4's SLEEP-state leakage was NBL's on-current from a VPWR held at vdd (509418 nW
+       in hv tt), a state no block holds.
+     - medium
+     - That state leaves VPWR undriven, with 1 pF on it.
+     - ``test_the_header_asleep_leaks_as_its_liberty_says``.
 
 Density
 -------

@@ -80,6 +80,23 @@ def project(tmp_path):
     return tmp_path
 
 
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """extracted(template, cell): the cell's netlist from `signoff extract`, as the characteriser
+    takes it, extracted once a session."""
+    found = {}
+
+    def netlist(template: str, cell: str) -> Path:
+        if (template, cell) not in found:
+            folder = tmp_path_factory.mktemp(f"extracted_{template}_{cell}")
+            done = subprocess.run(["signoff", "extract", f"signoff/altr_{template}.toml", cell, "--to", str(folder)],
+                                  cwd=ROOT, capture_output=True, text=True, timeout=300)
+            assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+            found[(template, cell)] = folder / f"{cell}.spice"
+        return found[(template, cell)]
+    return netlist
+
+
 def run_deck(text: str, folder: Path) -> tuple[dict[str, float], str]:
     """Run a deck in ngspice in folder; the figures it prints as 'name = number', and its output."""
     (folder / "bench.sp").write_text(text)

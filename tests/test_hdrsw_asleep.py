@@ -4,11 +4,14 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import tomllib
 
 import pytest
 
+from altrow import AltrowError
+from altrow.characterise.bench import Corner, bench_text
+from altrow.characterise.cell import leakage_states
+from altrow.characterise.models import Model, model
 from altrow.views.verilog import read_liberty
 from conftest import CASES, ROOT, run_deck
 
@@ -17,6 +20,8 @@ DECK = CASES / "hdrsw" / "asleep.sp"
 LIBRARIES = [("src", "tt_027C_1v80"), ("src", "ss_125C_1v60"), ("hv", "tt_027C_3v30"), ("hv", "ss_125C_3v00")]
 NODES = {"KAPWR": "kapwr", "SLEEP": "sleep", "VPB": "vpb", "VPWR": "vvdd", "VGND": "0", "VNB": "0"}
 SPAN = 0.05
+TT = Corner("tt_027C_1v80", "tt", 1.8, 27)
+BUFFER = CASES / "characterise" / "altr_fx_buf.spice"
 
 
 def corner(template: str, name: str) -> dict:
@@ -35,19 +40,6 @@ def sleep_leakage(template: str, name: str) -> float:
     return states[0]
 
 
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    """The header's netlist from `signoff extract` in each template, as the characteriser takes it."""
-    out = {}
-    for template in ("src", "hv"):
-        folder = tmp_path_factory.mktemp(f"extracted_{template}")
-        done = subprocess.run(["signoff", "extract", f"signoff/altr_{template}.toml", CELL, "--to", str(folder)],
-                              cwd=ROOT, capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
-        out[template] = folder / f"{CELL}.spice"
-    return out
-
-
 def asleep(netlist, template: str, name: str, folder) -> tuple[float, float]:
     """(power from the supplies in nW, VVDD in V) at the end of the hold."""
     c = corner(template, name)
@@ -64,10 +56,38 @@ def asleep(netlist, template: str, name: str, folder) -> tuple[float, float]:
 
 
 @pytest.mark.parametrize("template,name", LIBRARIES, ids=[f"{t}-{n}" for t, n in LIBRARIES])
-def test_the_header_asleep_leaks_as_its_liberty_says(netlists, template, name, tmp_path):
+def test_the_header_asleep_leaks_as_its_liberty_says(extracted, template, name, tmp_path):
     liberty = sleep_leakage(template, name)
-    power, vvdd = asleep(netlists[template], template, name, tmp_path)
+    power, vvdd = asleep(extracted(template, CELL), template, name, tmp_path)
     assert power > 0, f"{template} {name}: the header asleep draws {power:.4g} nW"
     assert abs(vvdd) < 1e-6, f"{template} {name}: VVDD is still at {vvdd:.4g} V at the end of the hold"
     assert abs(liberty / power - 1) <= SPAN, \
         f"{template} {name}: the Liberty's SLEEP state {liberty:.4g} nW, the header asleep {power:.4g} nW"
+
+
+# ---------------------------------------------------------------- the rail left to the cell
+
+def test_a_rail_left_to_the_cell_has_no_source_and_the_rails_load():
+    lines = bench_text("altr_fx_buf", BUFFER, TT, "", ["A"], ["X"], ["VPWR"]).splitlines()
+    assert "C_vpwr vpwr 0 1e-12" in lines
+    assert not [line for line in lines if line.lower().startswith("v_vpwr")]
+    assert "V_vpb vpb 0 {vdd}" in lines
+    held = bench_text("altr_fx_buf", BUFFER, TT, "", ["A"], ["X"]).splitlines()
+    assert "V_vpwr vpwr 0 {vdd}" in held and not [line for line in held if line.startswith("C_vpwr")]
+
+
+@pytest.mark.parametrize("rail", ["VGND", "KAPWR", "VVDD"])
+def test_a_rail_that_is_no_supply_port_fails(rail):
+    with pytest.raises(AltrowError, match=f"the rail {rail} left to the cell is no supply port"):
+        bench_text("altr_fx_buf", BUFFER, TT, "", ["A"], ["X"], [rail])
+
+
+def test_the_header_leaves_vpwr_to_itself_asleep_only():
+    states = {when: rails for when, _, rails in leakage_states(model(CELL))}
+    assert states == {"!SLEEP": (), "SLEEP": ("VPWR",)}
+
+
+def test_a_rail_left_in_no_leakage_state_fails():
+    garbled = Model("input_only", inputs=("SLEEP",), left=(("VPWR", "SLEEP&CLK"),))
+    with pytest.raises(AltrowError, match="when SLEEP&CLK, which is no leakage state"):
+        leakage_states(garbled)

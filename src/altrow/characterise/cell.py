@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from altrow import AltrowError
 from altrow.characterise.arcs import (Bench, Clock, capture, clock_edges, clock_to_out, combinational, constraint,
                                       edges, energy, held, leakage, pin_capacitance, ramp_of)
 from altrow.characterise.bench import POWER, Corner, bench_text, subckt_ports
@@ -28,8 +29,16 @@ def when_all(*terms: str) -> str:
     return "&".join(t for t in terms if t)
 
 
-def leakage_states(m: Model) -> list[tuple[str, dict]]:
-    """(when, run parameters) for every state the cell is held in."""
+def leakage_states(m: Model) -> list[tuple[str, dict, tuple]]:
+    """(when, run parameters, the rails left to the cell) for every state the cell is held in."""
+    states = held_states(m)
+    unknown = [when for _, when in m.left if when not in [w for w, _ in states]]
+    if unknown:
+        raise AltrowError(f"the model leaves a rail to the cell when {unknown[0]}, which is no leakage state")
+    return [(when, changes, tuple(rail for rail, state in m.left if state == when)) for when, changes in states]
+
+
+def held_states(m: Model) -> list[tuple[str, dict]]:
     if m.kind in ("buffer", "input_only"):
         pin = m.inputs[0]
         return [(f"{'' if level else '!'}{pin}", held(pin, bool(level))) for level in (0, 1)]
@@ -64,15 +73,30 @@ def groups(cell: str) -> list[str]:
     return out
 
 
-def open_bench(cell: str, m: Model, netlist: Path, corner: Corner, options: str, folder: Path) -> Bench:
+def open_bench(cell: str, m: Model, netlist: Path, corner: Corner, options: str, folder: Path,
+               session: Session | None = None, left: tuple = ()) -> Bench:
+    """The cell's bench, sourced into the session (a new one unless given), which then runs it;
+    the rails in `left` have no source."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{cell}.{corner.name}.sp"
-    deck.write_text(bench_text(cell, netlist, corner, options, list(m.inputs), list(m.outputs)))
-    session = Session()
+    deck = folder / f"{cell}.{corner.name}{''.join(f'.{rail}_left' for rail in left)}.sp"
+    deck.write_text(bench_text(cell, netlist, corner, options, list(m.inputs), list(m.outputs), list(left)))
+    session = session or Session()
     session.command(f"source {deck}")
     ports = subckt_ports(netlist, cell)
-    return Bench(session, corner.vdd, list(m.inputs), list(m.outputs), [p for p in POWER if p in ports],
-                 base=side_of(m.held))
+    return Bench(session, corner.vdd, list(m.inputs), list(m.outputs),
+                 [p for p in POWER if p in ports and p not in left], base=side_of(m.held))
+
+
+def left_leakage(cell: str, m: Model, netlist: Path, corner: Corner, options: str, folder: Path,
+                 session: Session) -> dict[str, float]:
+    """when -> W of the states that leave a rail to the cell, each on a bench without that rail's
+    source. They are sourced before the cell's own bench, so that it is the session's circuit after."""
+    states = leakage_states(m)
+    found = {}
+    for left in sorted({rails for _, _, rails in states if rails}):
+        bench = open_bench(cell, m, netlist, corner, options, folder, session, left)
+        found |= {when: leakage(bench, changes) for when, changes, rails in states if rails == left}
+    return found
 
 
 def characterise(cell: str, netlist: Path, corner: Corner, options: str, slews_ns: list[float],
@@ -84,7 +108,9 @@ def characterise(cell: str, netlist: Path, corner: Corner, options: str, slews_n
               "input_power": {}}
     if m.kind == "physical":
         return result
-    bench = open_bench(cell, m, netlist, corner, options, folder)
+    session = Session()
+    left = left_leakage(cell, m, netlist, corner, options, folder, session) if group == "tables" else {}
+    bench = open_bench(cell, m, netlist, corner, options, folder, session)
     slews = [s * NS for s in slews_ns]
     loads = [c * PF for c in loads_pf]
     if group.startswith("constraint:"):
@@ -93,7 +119,7 @@ def characterise(cell: str, netlist: Path, corner: Corner, options: str, slews_n
         return result
 
     # leakage first: every energy below is taken less the mean of it
-    states = [(when, leakage(bench, changes)) for when, changes in leakage_states(m)]
+    states = [(when, left[when] if rails else leakage(bench, changes)) for when, changes, rails in leakage_states(m)]
     result["leakage"] = [(when, watts / NW) for when, watts in states]
     bench.leak = float(np.mean([w for _, w in states])) if states else 0.0
 

@@ -28,13 +28,15 @@ class Model:
     captures: tuple = ()
     data: str = "D"
     held: tuple = ()                   # inputs held at a level in every run: (pin, level)
+    left: tuple = ()                   # (supply, when): a rail the cell drives, left to it in that leakage state
     note: str = ""
 
 
 MODELS = {
     "altr_tap_1": Model("physical"),
     "altr_fill_1": Model("physical"),
-    "altr_hdrsw_4": Model("input_only", inputs=("SLEEP",),
+    # Asleep, the header's VPWR is the row's VVDD, which nothing else drives.
+    "altr_hdrsw_4": Model("input_only", inputs=("SLEEP",), left=(("VPWR", "SLEEP"),),
                           note="no logic: the hdrsw bench stands in for its logic and arcs"),
     "altr_aobuf_2": Model("buffer", inputs=("A",), outputs=("X",), function=(("X", "A"),)),
     "altr_buf_2": Model("buffer", inputs=("A",), outputs=("X",), function=(("X", "A"),)),

@@ -77,6 +77,19 @@ benches/characterise_hand_constraint.sp uses the table point with CLK at 0.01 ns
 
 The 5 ps on setup rise comes from the reference. The deck's own is 339.9 ps with D settled well ahead, while the characteriser's (the Liberty's cell_rise at this slew and the first load) is 341.1 ps. At the Liberty's value the deck sees 375.1 ps, which passes the characteriser's limit of 375.2 ps and misses the deck's by 1.2 ps. Both are within the search's 6 ps step.
 
+## The header asleep
+
+In a block, nothing drives the gated rail but the header, so altr_hdrsw_4's SLEEP state is measured with VPWR left to the cell and 1 pF on it. tests/test_hdrsw_asleep.py holds each library's figure against a deck of its own (tests/cases/hdrsw/asleep.sp): the extracted header with KAPWR, VPB and SLEEP at vdd, VPWR on 1 pF only, held 100 ms with Gear integration, taking the supply power at the end. The Liberty must be within 5% of the deck.
+
+| library | Liberty (nW) | deck (nW) | Liberty / deck | VVDD at the end |
+|---|---|---|---|---|
+| src tt_027C_1v80 | 0.021640 | 0.021640 | 1.000 | 66 nV |
+| src ss_125C_1v60 | 0.073655 | 0.073655 | 1.000 | 0.49 uV |
+| hv tt_027C_3v30 | 0.00057846 | 0.00057750 | 1.002 | 0.9 nV |
+| hv ss_125C_3v00 | 0.17088 | 0.17088 | 1.000 | 0.48 uV |
+
+The Liberty is the one `make lib` wrote in run 7. With VPWR held at vdd, as every state was measured before, the same deck gives the bleeder's on-current instead (164326 nW in src tt, 509418 nW in hv tt).
+
 ## The test
 
 tests/test_characterise_hand.py reads the Liberty with `read_liberty` and holds it against the hand figures above (the devices and wiring of altr_aobuf_2 are written into it from the extracted netlist). It also runs benches/characterise_hand.sp, which takes about 6 s. A missing or unreadable Liberty is an error, never a skip.
@@ -92,7 +105,7 @@ Copies of the Liberty with the capacitance halved or doubled, the energy halved 
 
 ## Runs
 
-Every run was made from the project's root on commit d52a4bd ("The block's strap clearance named, ..."), with the characteriser, lib/ and the other uncommitted edits of the working tree in place. ngspice is ngspice-45, one thread per run.
+Runs 1 to 6 were made from the project's root on commit d52a4bd ("The block's strap clearance named, ..."), with the characteriser, lib/ and the other uncommitted edits of the working tree in place. ngspice is ngspice-45, one thread per run.
 
 1. `make lib` on the sources of commit 5e274a1 (`python3 -m altrow.cli lib --jobs 8`), which printed "altrow: lib: wrote lib/src/altr_src__tt_027C_1v80.lib (7 cells)". Its `signoff extract` wrote build/src/extracted/, which runs 3 to 5 read.
 2. `ngspice -b benches/characterise_hand.sp` (a_low_nw = 0.00545766, a_high_nw = 0.003069446)
@@ -100,7 +113,8 @@ Every run was made from the project's root on commit d52a4bd ("The block's strap
 4. `ngspice -b benches/characterise_hand_flop.sp`
 5. `ngspice -b benches/characterise_hand_constraint.sp` (about 1 minute)
 6. `PYTHONPATH=src python3 -m pytest -q tests/test_characterise_hand.py` (4 passed)
+7. `make lib` on the sources of commit ae14b46 with the header's SLEEP state measured as above, in 1736 s on 8 workers, and then `python3 -m pytest -q tests/test_hdrsw_asleep.py` (10 passed).
 
 ## Not run
 
-The hv template and the ss corners were not checked, and neither were the retention flops. Delay and slew were left out because signoff's arcs check simulates them again. The flop's pin capacitances, its CLK internal_power and its Q energies have no check here, and setup and hold were checked at one table point only. Pin capacitance was compared by hand only, and the flop's leakage by a second simulation only, not by a hand sum over its off devices.
+The hv template and the ss corners were not checked, but for the header asleep, and neither were the retention flops. Delay and slew were left out because signoff's arcs check simulates them again. The flop's pin capacitances, its CLK internal_power and its Q energies have no check here, and setup and hold were checked at one table point only. Pin capacitance was compared by hand only, and the flop's leakage by a second simulation only, not by a hand sum over its off devices.

@@ -23,7 +23,7 @@ while the others are written.
 | internal energy | energy from every supply (VPWR, KAPWR, VPB) over the edge, less the cell's leakage, and less C_load·vdd² where the output rises |
 | clock energy | a flop's CLK pulse with D and Q low, after a first pulse that sets Q low |
 | pin capacitance | the charge the input's source gives over an edge, over vdd, at the middle slew |
-| leakage | each state set in a few nanoseconds and then held for 100 us with Gear integration |
+| leakage | each state set in a few nanoseconds and then held for 100 us with Gear integration; where the cell drives a rail in that state (the header's VPWR, the row's VVDD, when SLEEP is high), that rail has no source and carries 1 pF for the row |
 | setup, hold | bisection: the capture must end on the right value with clock-to-Q within 10% of an unconstrained capture; 9 halvings from ±1.5 ns for a table's first point, then 7 halvings from ±0.3 ns around the neighbouring point's answer; negative values are searched too |
 
 The leakage is held so long because a node that still moves by a millivolt per nanosecond draws
@@ -59,7 +59,8 @@ logic,liberty,arcs` on that Liberty passed every item of the seven drawn cells i
 After the density work, `make lib` on the layout sources of commit bc2d506 wrote them again in
 1370 s on 8 workers, with a placement search of four more processes running beside it for part
 of that time. With the other five cells drawn, `make lib` on the sources of 88e7098 wrote them
-with all twelve cells in 1326 s on 8 workers. The current side by side of every src cell with the
+with all twelve cells in 1326 s on 8 workers. The committed Liberty comes from `make lib` on the sources of ae14b46 with the header's
+SLEEP state measured as the table above says, in 1736 s on 8 workers. The current side by side of every src cell with the
 kit's cell of the same function is *Our src cells beside the kit's* (`doc/kit-side-by-side.md`).
 
 ## altr_dfxtp_wpms_1 beside the kit's dfxtp_1
