@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 
 from altrow import AltrowError
+from altrow.characterise.arcs import (BRACKET, DATA_LEAD, SETTLE, SETTLE_PER_F, capture_period, halvings,
+                                      ramp_of)
 from altrow.characterise.bench import Corner
 from altrow.characterise.liberty import library_text, results_from_liberty
 from altrow.characterise.measure import MeasureError, bisect, crossing, edge, integral
@@ -14,6 +16,7 @@ from altrow.characterise.models import Model
 from altrow.characterise.run import characterise_all
 from altrow.characterise.session import NgspiceError, Session
 from altrow.template import load_template
+from altrow.views.verilog import read_liberty
 from conftest import CASES, ROOT, TEMPLATES
 
 TT = Corner("tt_027C_1v80", "tt", 1.8, 27)
@@ -89,6 +92,52 @@ def test_a_bisection_with_wrong_ends_fails():
         bisect(lambda x: x > 2, 0.0, 1.0, 3)
     with pytest.raises(MeasureError, match="lower end"):
         bisect(lambda x: True, 0.0, 1.0, 3)
+
+
+@pytest.mark.parametrize("width, count", [(0.999e-12, 0), (1e-12, 1), (1.999e-12, 1), (2e-12, 2),
+                                          (0.6e-9, 10), (3e-9, 12)])
+def test_a_search_halves_its_bracket_until_it_is_under_a_picosecond(width, count):
+    assert halvings(width) == count
+    assert width / 2 ** count < BRACKET
+    if count:
+        assert width / 2 ** (count - 1) >= BRACKET
+
+
+def test_a_search_finds_a_threshold_within_a_picosecond_from_either_span():
+    for lo, hi in ((-0.3e-9, 0.3e-9), (-1.5e-9, 1.5e-9)):
+        threshold = 0.1234567e-9
+        value, width = bisect(lambda x: x >= threshold, lo, hi, halvings(hi - lo))
+        assert 0 <= value - threshold < 1e-12 and width < 1e-12
+
+
+# ---------------------------------------------------------------- captures
+
+@pytest.mark.parametrize("template", TEMPLATES)
+def test_d_changes_its_lead_ahead_of_a_capture_and_after_the_clocks_return(template):
+    t = load_template(ROOT / "templates" / f"{template}.toml")
+    data_ramp = ramp_of(0.05e-9)
+    for slew in (t["index.slew_ns"][0] * 1e-9, t["index.slew_ns"][-1] * 1e-9):
+        for load in (t["index.load_pf"][0] * 1e-12, t["index.load_pf"][-1] * 1e-12):
+            r = ramp_of(slew)
+            period = capture_period(r, data_ramp, load)
+            # out settles in the half period after the active edge
+            assert period / 2 >= r + SETTLE + SETTLE_PER_F * load
+            # D's ramp starts after the clock's return edge, DATA_LEAD ahead of the next capture
+            assert period - DATA_LEAD - data_ramp / 2 >= period / 2 + r / 2
+
+
+def test_the_data_lead_is_over_three_times_the_longest_setup():
+    longest = 0.0
+    for path in committed():
+        for cell in read_liberty(path).children("cell"):
+            for pin in cell.children("pin"):
+                for timing in pin.children("timing"):
+                    if not timing.simple.get("timing_type", "").startswith("setup"):
+                        continue
+                    for key in ("rise_constraint", "fall_constraint"):
+                        rows = timing.child(key).complex["values"][0]
+                        longest = max(longest, *(float(v) for row in rows for v in row.split(",")))
+    assert 0 < longest * 1e-9 < DATA_LEAD / 3, f"the longest setup is {longest:.3f} ns"
 
 
 # ---------------------------------------------------------------- ngspice

@@ -15,7 +15,8 @@ STEP_MAX = 10e-12       # s: the longest time step of any run (ngspice takes fin
 SETTLE = 2e-9           # s: quiet time after an edge before the next one, at no load
 SETTLE_PER_F = 3e4      # s/F: and this much more per farad of load (3 ns at 0.1 pF)
 CONSTRAINT_SPAN = (1.5e-9, 0.3e-9)   # s: the first bracket, each side of the start: a table's first point, then the rest
-CONSTRAINT_STEPS = (9, 7)            # halvings of each: to 6 ps, then 5 ps
+BRACKET = 1e-12         # s: every setup and hold search ends with its bracket narrower than this
+DATA_LEAD = 5e-9        # s: D settles this long before every unconstrained capture, over three times the longest setup
 MOVED = 1e-12           # s: an aborted constraint point is run once more this far along
 DEGRADE = 0.10          # a constrained capture may be this much slower than an unconstrained one
 
@@ -156,17 +157,24 @@ def clock_edges(clock: Clock, first: float, period: float, count: int, ramp: flo
     return edges(clock.pin, times, ramp, start_high=not clock.rising)
 
 
+def capture_period(ramp: float, data_ramp: float, load: float) -> float:
+    """The period of capture(): half of it for out to settle after the active edge, and long
+    enough that D, set DATA_LEAD ahead of the next capture, changes after the clock's return edge
+    has ended."""
+    return 2 * ramp + max(2 * (SETTLE + SETTLE_PER_F * load), 2 * DATA_LEAD + data_ramp)
+
+
 def capture(bench: Bench, clock: Clock, data: str, out: str, clock_slew: float, load: float) -> dict:
     """clock to out at one point, and the energies. Three captures a period apart take data 0, 1
-    and 0; data changes three quarters of a period after a capture, so out rises at the second
-    and falls at the third. Returns delays, slews and energies (s, J)."""
+    and 0; data changes DATA_LEAD ahead of the second and third, clear of the setup, so out rises
+    at the second and falls at the third. Returns delays, slews and energies (s, J)."""
     r = ramp_of(clock_slew)
     rd = ramp_of(0.05e-9)
-    period = 2 * (r + SETTLE + SETTLE_PER_F * load)
+    period = capture_period(r, rd, load)
     first = 0.5e-9 + r
     rise_at, fall_at = first + period, first + 2 * period
     changes = clock_edges(clock, first, period, 3, r) | clock.side | {f"cl_{out}": load}
-    changes |= edges(data, [first + 0.75 * period, rise_at + 0.75 * period], rd)
+    changes |= edges(data, [rise_at - DATA_LEAD, fall_at - DATA_LEAD], rd)
     stop = first + 3 * period
     w = bench.run(changes, stop, min(r, rd))
     t = w["time"]
@@ -235,11 +243,20 @@ def constraint(bench: Bench, clock: Clock, data: str, out: str, kind: str, data_
             return False
         return mid - tc <= (1 + DEGRADE) * reference
 
-    span, steps = CONSTRAINT_SPAN[0 if wide else 1], CONSTRAINT_STEPS[0 if wide else 1]
+    span = CONSTRAINT_SPAN[0 if wide else 1]
     lo, hi = max(least, start - span), min(most, start + span)
     if not passes(hi):
-        lo, hi, steps = hi, most, CONSTRAINT_STEPS[0]
+        lo, hi = hi, most
     elif passes(lo):
-        lo, hi, steps = least, lo, CONSTRAINT_STEPS[0]
-    value, _ = bisect(passes, lo, hi, steps)
+        lo, hi = least, lo
+    value, _ = bisect(passes, lo, hi, halvings(hi - lo))
     return value
+
+
+def halvings(width: float) -> int:
+    """The fewest halvings that take a bracket of this width under BRACKET."""
+    count = 0
+    while width >= BRACKET:
+        width /= 2
+        count += 1
+    return count

@@ -75,7 +75,7 @@ benches/characterise_hand_constraint.sp uses the table point with CLK at 0.01 ns
 | hold rise_constraint | -412.5 | -412.5 | slow (513.3 ps) | passes | Q stays high | passes |
 | hold fall_constraint | -847.7 | -857.7 | slow (389.4 ps) | passes | Q stays low | passes |
 
-The 5 ps on setup rise comes from the reference. The deck's own is 339.9 ps with D settled well ahead, while the characteriser's (the Liberty's cell_rise at this slew and the first load) is 341.1 ps. At the Liberty's value the deck sees 375.1 ps, which passes the characteriser's limit of 375.2 ps and misses the deck's by 1.2 ps. Both are within the search's 6 ps step.
+The 5 ps on setup rise comes from the reference. The deck's own is 339.9 ps with D settled well ahead, while the characteriser's (the Liberty's cell_rise at this slew and the first load) is 341.1 ps. At the Liberty's value the deck sees 375.1 ps, which passes the characteriser's limit of 375.2 ps and misses the deck's by 1.2 ps. Both are within the 6 ps step of the search that wrote that Liberty.
 
 ## The header asleep
 

@@ -20,11 +20,12 @@ while the others are written.
 | figure | how it is measured |
 |---|---|
 | delay, slew | a straight input ramp whose 20-80% time is the table's slew, 50% to 50% delay, 20-80% slew |
+| clock to Q | as delay and slew, with D changed 5 ns before each capture, over three times the longest setup of any flop, so that no capture is pushed out by its setup |
 | internal energy | energy from every supply (VPWR, KAPWR, VPB) over the edge, less the cell's leakage, and less C_load·vdd² where the output rises |
 | clock energy | a flop's CLK pulse with D and Q low, after a first pulse that sets Q low |
 | pin capacitance | the charge the input's source gives over an edge, over vdd, at the middle slew |
 | leakage | each state set in a few nanoseconds and then held for 100 us with Gear integration; where the cell drives a rail in that state (the header's VPWR, the row's VVDD, when SLEEP is high), that rail has no source and carries 1 pF for the row |
-| setup, hold | bisection: the capture must end on the right value with clock-to-Q within 10% of an unconstrained capture; 9 halvings from ±1.5 ns for a table's first point, then 7 halvings from ±0.3 ns around the neighbouring point's answer; negative values are searched too |
+| setup, hold | bisection: the capture must end on the right value with clock-to-Q within 10% of an unconstrained capture; from ±1.5 ns for a table's first point, then from ±0.3 ns around the neighbouring point's answer, halved until the bracket is under 1 ps (12 and 10 halvings, more where the answer lies outside that bracket), and the passing end is taken; negative values are searched too |
 
 The leakage is held so long because a node that still moves by a millivolt per nanosecond draws
 more current through its capacitance than a flop leaks, and the trapezoidal rule rings over long
