@@ -30,8 +30,8 @@ module altr_dfxtp_tgms_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.590, 0.679);
-        $setuphold(posedge CLK, D, 0.202, 0.022);
+        (posedge CLK => (Q : D)) = (0.590, 0.678);
+        $setuphold(posedge CLK, D, 0.200, 0.022);
     endspecify
 endmodule
 `endcelldefine

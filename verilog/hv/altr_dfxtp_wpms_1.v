@@ -30,8 +30,8 @@ module altr_dfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.557, 0.659);
-        $setuphold(posedge CLK, D, 0.554, -0.258);
+        (posedge CLK => (Q : D)) = (0.556, 0.658);
+        $setuphold(posedge CLK, D, 0.555, -0.260);
     endspecify
 endmodule
 `endcelldefine

@@ -36,9 +36,9 @@ module altr_srdfxtp_tgms_1 (
 
     specify
         if (~SLEEP) (posedge CLK => (Q : D)) = (0.848, 0.791);
-        if (CLK) (negedge SLEEP => (Q : D)) = (0.825, 0.767);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.071, 0.258);
-        $setuphold(negedge SLEEP &&& CLK, D, 0.105, 0.239);
+        if (CLK) (negedge SLEEP => (Q : D)) = (0.825, 0.768);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.067, 0.257);
+        $setuphold(negedge SLEEP &&& CLK, D, 0.103, 0.238);
     endspecify
 endmodule
 `endcelldefine

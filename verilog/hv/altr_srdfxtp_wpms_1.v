@@ -34,8 +34,8 @@ module altr_srdfxtp_wpms_1 (
     assign Q = IQ;
 
     specify
-        if (~SLEEP) (posedge CLK => (Q : D)) = (0.660, 0.757);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.463, -0.278);
+        if (~SLEEP) (posedge CLK => (Q : D)) = (0.659, 0.757);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.464, -0.280);
     endspecify
 endmodule
 `endcelldefine

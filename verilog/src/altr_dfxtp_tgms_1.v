@@ -31,7 +31,7 @@ module altr_dfxtp_tgms_1 (
 
     specify
         (posedge CLK => (Q : D)) = (0.430, 0.493);
-        $setuphold(posedge CLK, D, 0.143, -0.008);
+        $setuphold(posedge CLK, D, 0.143, -0.012);
     endspecify
 endmodule
 `endcelldefine

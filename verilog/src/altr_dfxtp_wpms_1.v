@@ -31,7 +31,7 @@ module altr_dfxtp_wpms_1 (
 
     specify
         (posedge CLK => (Q : D)) = (0.455, 0.555);
-        $setuphold(posedge CLK, D, 0.384, -0.166);
+        $setuphold(posedge CLK, D, 0.382, -0.170);
     endspecify
 endmodule
 `endcelldefine

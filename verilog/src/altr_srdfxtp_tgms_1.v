@@ -36,9 +36,9 @@ module altr_srdfxtp_tgms_1 (
 
     specify
         if (~SLEEP) (posedge CLK => (Q : D)) = (0.878, 0.813);
-        if (CLK) (negedge SLEEP => (Q : D)) = (0.869, 0.804);
-        $setuphold(posedge CLK &&& ~SLEEP, D, -0.013, 0.354);
-        $setuphold(negedge SLEEP &&& CLK, D, -0.002, 0.348);
+        if (CLK) (negedge SLEEP => (Q : D)) = (0.870, 0.805);
+        $setuphold(posedge CLK &&& ~SLEEP, D, -0.014, 0.354);
+        $setuphold(negedge SLEEP &&& CLK, D, -0.005, 0.346);
     endspecify
 endmodule
 `endcelldefine

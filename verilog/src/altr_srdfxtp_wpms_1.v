@@ -35,7 +35,7 @@ module altr_srdfxtp_wpms_1 (
 
     specify
         if (~SLEEP) (posedge CLK => (Q : D)) = (0.734, 0.890);
-        $setuphold(posedge CLK &&& ~SLEEP, D, 0.309, -0.199);
+        $setuphold(posedge CLK &&& ~SLEEP, D, 0.308, -0.202);
     endspecify
 endmodule
 `endcelldefine

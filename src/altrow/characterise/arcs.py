@@ -219,7 +219,7 @@ def constraint(bench: Bench, clock: Clock, data: str, out: str, kind: str, data_
     else:
         least, most = -(0.75 * period - rd), period / 2 - rd
 
-    def passes(gap: float) -> bool:
+    def captures(gap: float) -> bool:
         # setup: data holds `before` through the first capture and changes gap ahead of tc;
         # hold: data turns to `captured` a quarter period after the first capture and back gap after tc
         times = [tc - gap] if kind == "setup" else [first + period / 4, tc + gap]
@@ -242,6 +242,14 @@ def constraint(bench: Bench, clock: Clock, data: str, out: str, kind: str, data_
         except MeasureError:
             return False
         return mid - tc <= (1 + DEGRADE) * reference
+
+    # each gap is run once: the bisection checks again the ends that chose its bracket
+    known: dict[float, bool] = {}
+
+    def passes(gap: float) -> bool:
+        if gap not in known:
+            known[gap] = captures(gap)
+        return known[gap]
 
     span = CONSTRAINT_SPAN[0 if wide else 1]
     lo, hi = max(least, start - span), min(most, start + span)
