@@ -1046,6 +1046,13 @@ more. The runs named are ``make lib`` and ``signoff run ... --only logic,liberty
      - medium
      - That state leaves VPWR undriven, with 1 pF on it.
      - ``test_the_header_asleep_leaks_as_its_liberty_says``.
+   * - K9
+     - Setup and hold stopped at a 4.7 ps bracket; clock-to-Q captures set D a quarter period
+       ahead, inside the setup's push-out at the fastest point.
+     - low
+     - Searched to under 1 ps; D set 5 ns ahead.
+     - ``test_a_constraint_lies_within_the_rule_of_the_least_that_passes``,
+       ``test_clock_to_q_with_d_well_clear_of_the_setup``.
 
 Density
 -------

@@ -60,7 +60,7 @@ OpenROAD and counts what it costs the block.
 `make lib` characterises every drawn cell on its extracted netlist (`signoff extract`) at each
 corner of the specification and writes Liberty to `lib/<template>/` and Verilog with specify
 blocks to `verilog/<template>/` (*Liberty and Verilog of the cells*, `doc/liberty.md`). It takes
-about 6 to 7 minutes per template and corner on 8 cores (22 minutes for all four), and CI does not
+about 8 minutes for one template at one corner on 8 cores (40 minutes for all four), and CI does not
 run it: signoff's arcs check simulates the committed Liberty again. `make lib TEMPLATES=src
 CORNERS=tt_027C_1v80` runs one. `make liberty` writes the committed Liberty again from its own
 numbers, with no simulation. `python -m altrow.characterise.sidebyside OURS.lib KIT.lib --out

@@ -77,13 +77,23 @@ cell views drawn and nothing else running.
 | signoff hv | 543 | 0.51 | 0.96 | |
 | make check's stages | 1075 | | | 6600 s on 2 cores |
 
+Run 6: `python -m altrow.bench --stages build lib` on all eight cores, in a fresh clone at commit
+5acc23e, with setup and hold searched to under 1 ps and nothing else running. `make lib` wrote the
+src tt Liberty and Verilog byte for byte the same as the committed files.
+
+| stage | time (s) | largest process (GB) | tree at once (GB) | budget |
+|---|---|---|---|---|
+| build (24 cell views) | 10 | 0.07 | 0.45 | 60 s |
+| lib (src, tt_027C_1v80, 12 cells) | 490 | 0.78 | 4.83 | 600 s |
+
 ## What the figures say
 
 Every stage is within its budget on 8 cores. `lib` is the slowest stage by far: 307 s on 8 cores
 against 600, and 1182 s on two. make check's stages take 353 s on 8 cores against the 60 minutes
 of `.ci/run`, and 730 s on two against 110 minutes.
 With all 24 cell views drawn (run 4) the build takes 9 s against 60, `lib` 389 s against 600,
-and make check's stages 556 s against 3600. On two cores (run 5) make check's stages take 1075 s against 110 minutes.
+and make check's stages 556 s against 3600. With setup and hold searched to under 1 ps (run 6), `lib` takes 490 s
+against 600. On two cores (run 5) make check's stages take 1075 s against 110 minutes.
 
-Memory stays under the budget of 8 GB at any time: the most any stage held at once was 4.51 GB,
-in `make lib` with its eight workers side by side (run 4), and no single process passed 0.67 GB.
+Memory stays under the budget of 8 GB at any time: the most any stage held at once was 4.83 GB,
+in `make lib` with its eight workers side by side (run 6), and no single process passed 0.78 GB.

@@ -60,15 +60,13 @@ logic,liberty,arcs` on that Liberty passed every item of the seven drawn cells i
 After the density work, `make lib` on the layout sources of commit bc2d506 wrote them again in
 1370 s on 8 workers, with a placement search of four more processes running beside it for part
 of that time. With the other five cells drawn, `make lib` on the sources of 88e7098 wrote them
-with all twelve cells in 1326 s on 8 workers. The committed Liberty comes from `make lib` on the sources of ae14b46 with the header's
-SLEEP state measured as the table above says, in 1736 s on 8 workers. The current side by side of every src cell with the
+with all twelve cells in 1326 s on 8 workers. The committed Liberty comes from `make lib` on commit eda6e5d, in 2384 s on 8 workers. The current side by side of every src cell with the
 kit's cell of the same function is *Our src cells beside the kit's* (`doc/kit-side-by-side.md`).
 
 ## altr_dfxtp_wpms_1 beside the kit's dfxtp_1
 
 Both are read from their own tt Liberty at a 0.05 ns slew and a 2 fF load, ours at 27 C
-(`lib/src/altr_src__tt_027C_1v80.lib` from `make lib` on the layout sources of commit bc2d506, after the
-density work; the first table, at 5e274a1, had an area of 45.04, 0.373 and 0.460 ns clock to Q and 0.0998 pJ of Q energy), the kit's
+(`lib/src/altr_src__tt_027C_1v80.lib` from `make lib` on commit eda6e5d; the first table, at 5e274a1, had an area of 45.04, 0.373 and 0.460 ns clock to Q and 0.0998 pJ of Q energy), the kit's
 at 25 C (`sky130_fd_sc_hd__tt_025C_1v80.lib`), with
 `python -m altrow.characterise.compare lib/src/altr_src__tt_027C_1v80.lib altr_dfxtp_wpms_1 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd__dfxtp_1`.
 Setup is at 0.05 ns on both the clock and D; clock energy is the CLK pin's rise plus fall with D
@@ -76,13 +74,13 @@ and Q still; Q energy is Q's rise plus fall energy from CLK.
 
 | figure | altr_dfxtp_wpms_1 | sky130_fd_sc_hd__dfxtp_1 | ratio |
 |---|---|---|---|
-| area (um2) | 40.04 | 20.02 | 2.00 |
-| clock to Q, Q rising (ns) | 0.362 | 0.296 | 1.22 |
-| clock to Q, Q falling (ns) | 0.444 | 0.289 | 1.54 |
-| setup, D rising (ns) | 0.341 | 0.054 | 6.3 |
-| setup, D falling (ns) | 0.339 | 0.112 | 3.0 |
-| clock energy (pJ) | 0.0351 | 0.0398 | 0.88 |
-| Q energy (pJ) | 0.0962 | 0.0379 | 2.5 |
+| area (um2) | 37.54 | 20.02 | 1.88 |
+| clock to Q, Q rising (ns) | 0.356 | 0.296 | 1.20 |
+| clock to Q, Q falling (ns) | 0.437 | 0.289 | 1.51 |
+| setup, D rising (ns) | 0.342 | 0.054 | 6.3 |
+| setup, D falling (ns) | 0.337 | 0.112 | 3.0 |
+| clock energy (pJ) | 0.0349 | 0.0398 | 0.88 |
+| Q energy (pJ) | 0.0936 | 0.0379 | 2.5 |
 | leakage, mean of the states (nW) | 0.486 | 0.0084 | 58 |
 
 Our flop is larger, slower to set up and leakier. The setup is long because its master is written

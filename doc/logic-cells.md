@@ -59,8 +59,8 @@ Four of the five src widths asked for are not reached:
 
 ## Beside the kit's cells
 
-From *Our src cells beside the kit's* (`doc/kit-side-by-side.md`), written at 644cb40 from the
-committed tt Liberty (`make lib` on the sources of 88e7098), at a 0.2 ns slew and an 8 fF load:
+From *Our src cells beside the kit's* (`doc/kit-side-by-side.md`), written at 5acc23e from the
+committed tt Liberty (`make lib` on commit eda6e5d), at a 0.2 ns slew and an 8 fF load:
 
 | cell | area, ours / kit's (um2) | delay rising / falling, ours (ns) | the kit's (ns) | leakage, ours / kit's (nW) |
 |---|---|---|---|---|
