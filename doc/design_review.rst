@@ -972,6 +972,12 @@ the two sign-off runs at commit 1a63d36 (*altr_central: the first block*).
      - low
      - The ignore list keeps ``tests/cases/block/*.def``.
      - The clean-clone CI run at commit 1a63d36.
+   * - B6
+     - The switch's reach counts average current only. In src a row of altr_srdfxtp_wpms_1 written
+       together on one switch fails to capture.
+     - high
+     - None yet; *altr_central: the first block* withdraws the reach for such rows.
+     - Open: ``altrow:brief:study-switch``.
 
 The characteriser
 -----------------

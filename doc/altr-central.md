@@ -47,9 +47,17 @@ its own switch, which feeds the row's VVDD rail; the straps join all the rails i
 The switch pitch follows the switch's rating (the current at a 5% drop in its worst corner, on the
 schematic: src 0.10 mA, hv 0.36 mA, *altr_hdrsw_4: switch and bleeder sizing*). It is set against
 the cells' active current (*Active VVDD current of the row cells*, the greatest of tt, ss and ff). As
-a bound, each switch is taken to feed its whole reach of row filled with the densest cell
-(altr_dfxtp_wpms_1, 0.30 uA/um in src and 0.70 uA/um in hv). One column then serves up to 331 um of
-row in src and 516 um in hv, so one column is enough for a core two segments wide.
+a bound, each switch is taken to feed its whole reach of row filled with the block's densest cell,
+whose current per um the floorplan takes from the committed LEF width. Today that is
+altr_dfxtp_wpms_1, at 0.36 uA/um in src (4.996 uA over 13.80 um) and 0.75 uA/um in hv (15.08 uA
+over 20.16 um), so one column serves up to 276 um of row in src and 481 um in hv, and one column is
+enough for a core two segments wide. `make block` at b8e3c8b reports the same density as a switch
+current bound of 20.98 uA in src and 43.09 uA in hv over two segments.
+
+This reach counts the cells' average current only. It does not hold in src for
+altr_srdfxtp_wpms_1 whose masters are written together: their writers' fight with the keepers
+pulls VVDD below what the write needs, and such a row on one switch fails to capture, and fails to
+wake when D changed during the sleep. The switch study that would set a pitch for it is open.
 
 ## Results
 

@@ -25,7 +25,7 @@ while the others are written.
 | clock energy | a flop's CLK pulse with D and Q low, after a first pulse that sets Q low |
 | pin capacitance | the charge the input's source gives over an edge, over vdd, at the middle slew |
 | leakage | each state set in a few nanoseconds and then held for 100 us with Gear integration; where the cell drives a rail in that state (the header's VPWR, the row's VVDD, when SLEEP is high), that rail has no source and carries 1 pF for the row |
-| setup, hold | bisection: the capture must end on the right value with clock-to-Q within 10% of an unconstrained capture; from ±1.5 ns for a table's first point, then from ±0.3 ns around the neighbouring point's answer, halved until the bracket is under 1 ps (12 and 10 halvings, more where the answer lies outside that bracket), and the passing end is taken; negative values are searched too |
+| setup, hold | bisection, with Q loaded by the load index's first point (0.5 fF): the capture must end on the right value with clock-to-Q within 10% of an unconstrained capture; from ±1.5 ns for a table's first point, then from ±0.3 ns around the neighbouring point's answer, halved until the bracket is under 1 ps (12 and 10 halvings, more where the answer lies outside that bracket), and the passing end is taken; negative values are searched too |
 
 The leakage is held so long because a node that still moves by a millivolt per nanosecond draws
 more current through its capacitance than a flop leaks, and the trapezoidal rule rings over long
