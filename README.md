@@ -13,7 +13,7 @@ is reported N/A. Install the Python packages altrow imports once (`python3 -m pi
 as `.ci/run` does), and then:
 
     make          # builds the library and the first block
-    make check    # runs the tests and the sign-off of every set=ci configuration (about 9 minutes on 8 cores)
+    make check    # runs the tests and the sign-off of every set=ci configuration (about 15 minutes on 8 cores: 872 s in .ci/run at 7fc6aa7)
 
 `make` writes every cell's views to `build/<template>/` (`cdl/`, `gds/`, `lef/`, `mag/`) and the
 first block to `build/block/<template>/`. The LEF views are committed in `lef/<template>/`, and
