@@ -4,14 +4,14 @@ the Liberty's own at that clock slew and Q load. Each figure must lie within the
 of what the cell does."""
 from __future__ import annotations
 
-import tomllib
-
 import numpy as np
 import pytest
 
+from altrow.characterise.arcs import edges, ramp_of
 from altrow.characterise.bench import Corner, bench_text, defaults
-from altrow.characterise.measure import SLEW_SPAN, edge
+from altrow.characterise.measure import edge
 from altrow.characterise.models import model
+from altrow.characterise.run import corners, spice_options
 from altrow.characterise.session import Session
 from altrow.characterise.sidebyside import at
 from altrow.views.verilog import read_liberty
@@ -31,11 +31,9 @@ def rule(value: float) -> float:
 
 
 def corner(template: str, name: str) -> Corner:
-    found = [c for c in tomllib.loads((ROOT / "signoff" / f"altr_{template}.limits.toml").read_text())["corner"]
-             if c["name"] == name]
+    found = [c for c in corners(ROOT, template) if c.name == name]
     assert len(found) == 1, f"signoff/altr_{template}.limits.toml has {len(found)} corners {name}"
-    c = found[0]
-    return Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+    return found[0]
 
 
 def liberty_cell(template: str, name: str, cell: str):
@@ -67,21 +65,14 @@ class Flop:
         self.c = corner(template, name)
         m = model(cell)
         self.inputs, self.out = list(m.inputs), m.outputs[0]
-        options = tomllib.loads((ROOT / "signoff" / f"altr_{template}.toml").read_text())["spice"]["options"]
+        options = spice_options(ROOT, template)
         deck = folder / "bench.sp"
         deck.write_text(bench_text(cell, netlist, self.c, options, self.inputs, [self.out]))
         self.session = Session()
         self.session.command(f"source {deck}")
 
-    def ramp(self, pin: str, times: list[float], slew: float, start_high: bool = False) -> dict:
-        r = slew / SLEW_SPAN
-        out = {f"{pin}_v0": int(start_high), f"{pin}_r": r}
-        for k, t50 in enumerate(times, 1):
-            out[f"{pin}_t{k}"] = t50 - r / 2
-        return out
-
     def run(self, clock_slew: float, data: dict, stop: float):
-        clock = self.ramp("CLK", [FIRST, FIRST + PERIOD / 2, FIRST + PERIOD], clock_slew)
+        clock = edges("CLK", [FIRST, FIRST + PERIOD / 2, FIRST + PERIOD], ramp_of(clock_slew))
         params = defaults(self.inputs, [self.out]) | clock | data | {f"cl_{self.out}": LOAD * 1e-12}
         self.session.run(params, stop, min(10 * PS, clock["CLK_r"] / 5, data["D_r"] / 5))
         return self.session.vector("time"), self.session.vector(f"v({self.out.lower()})")
@@ -91,16 +82,16 @@ class Flop:
         clock-to-Q, Q's slew)."""
         tc = FIRST + PERIOD
         stop = tc + 0.4 * PERIOD
-        t, q = self.run(clock_slew, self.ramp("D", data_times, data_slew, start_high=before), stop)
+        t, q = self.run(clock_slew, edges("D", data_times, ramp_of(data_slew), start_high=before), stop)
         vdd = self.c.vdd
 
         def level(when: float, high: bool) -> bool:
             v = float(np.interp(when, t, q))
             return v >= 0.9 * vdd if high else v <= 0.1 * vdd
 
-        if not level(tc - clock_slew / SLEW_SPAN, before) or not level(stop, not before):
+        if not level(tc - ramp_of(clock_slew), before) or not level(stop, not before):
             return False, np.inf, np.inf
-        mid, slew = edge(t, q, vdd, not before, tc - clock_slew / SLEW_SPAN)
+        mid, slew = edge(t, q, vdd, not before, tc - ramp_of(clock_slew))
         return True, mid - tc, slew
 
 

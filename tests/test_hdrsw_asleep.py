@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import os
 import re
-import tomllib
 
 import pytest
 
@@ -12,6 +11,7 @@ from altrow import AltrowError
 from altrow.characterise.bench import Corner, bench_text
 from altrow.characterise.cell import leakage_states
 from altrow.characterise.models import Model, model
+from altrow.characterise.run import corners, spice_options
 from altrow.views.verilog import read_liberty
 from conftest import CASES, ROOT, run_deck
 
@@ -24,9 +24,8 @@ TT = Corner("tt_027C_1v80", "tt", 1.8, 27)
 BUFFER = CASES / "characterise" / "altr_fx_buf.spice"
 
 
-def corner(template: str, name: str) -> dict:
-    limits = tomllib.loads((ROOT / "signoff" / f"altr_{template}.limits.toml").read_text())
-    found = [c for c in limits.get("corner", []) if c["name"] == name]
+def corner(template: str, name: str) -> Corner:
+    found = [c for c in corners(ROOT, template) if c.name == name]
     assert len(found) == 1, f"signoff/altr_{template}.limits.toml has {len(found)} corners {name}"
     return found[0]
 
@@ -45,10 +44,9 @@ def asleep(netlist, template: str, name: str, folder) -> tuple[float, float]:
     c = corner(template, name)
     ports = re.search(rf"^\.subckt {CELL} (.*)$", netlist.read_text(), re.M | re.I)
     assert ports, f"{netlist} has no subcircuit {CELL}"
-    config = tomllib.loads((ROOT / "signoff" / f"altr_{template}.toml").read_text())
     text = DECK.read_text().format(
-        models=f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice", process=c["process"],
-        temp=c["temp"], vdd=c["vdd"], options=config["spice"]["options"], netlist=netlist,
+        models=f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice", process=c.process,
+        temp=c.temp, vdd=c.vdd, options=spice_options(ROOT, template), netlist=netlist,
         ports=" ".join(NODES[p] for p in ports[1].split()))
     figures, out = run_deck(text, folder)
     assert "asleep_nw" in figures and "vvdd_v" in figures, out[-2000:]
